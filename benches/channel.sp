@@ -1,0 +1,39 @@
+copdds channel wake-up and conversion at 40 mV
+
+.include ../cells/channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_d vdd_d 0 {vdd_d}
+
+* electrode: 40 mV offset on 0.30 V through 10 kOhm each
+vinp ep 0 {0.30 + 0.040}
+vinn en 0 0.30
+rsp ep inp 10k
+rsn en inn 10k
+
+* 10.24 MHz clock, power-on reset, power-down released at 1 us
+vclk clk_src 0 pulse(0 {vdd_d} 0 1n 1n 47.83n 97.66n)
+rclk clk_src clk 200
+vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd_d})
+rrst rst_src rst_n 1k
+vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd pd_src pd 1k
+
+xdut vdd vdd_d 0 inp inn clk rst_n pd code0 code1 code2 code3 code4 captured ovr channel
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
+tran 1n 46u
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / v(vdd_d)
+set wr_singlescale
+set wr_vecnames
+wrdata code.txt code
+meas tran i_vdd avg i(vdd) from=26u to=46u
+meas tran v_vdd avg v(vdd) from=26u to=46u
+let p_analog_uw = -i_vdd * v_vdd * 1e6
+echo "p_analog_uw = $&p_analog_uw"
+.endc
+.end
