@@ -67,9 +67,9 @@ def run(corner, vin_dc, phase, cycles, tau1, tau2, tone_mv=10.0):
             held = reset_left > 0
             vc1[held] = v1[held] = vc2[held] = v2[held] = 0.0
 
-            # step the code at the falling edge
+            # step the code at the falling edge, held while int_rst is high
             if s == SUBSTEPS // 2:
-                proposed = code + np.where(decision, -1, 1)
+                proposed = np.where(held, code, code + np.where(decision, -1, 1))
                 pushed = (proposed < 0) | (proposed > 31)
                 over = np.where(pushed, over + 1, 0)
                 code = np.clip(proposed, 0, 31)
@@ -132,7 +132,7 @@ def main():
     parser.add_argument("--step-mv", type=float, default=10.0)
     parser.add_argument("--pstep-mv", type=float, default=50.0)
     parser.add_argument("--tau1-ns", type=float, default=10.0)
-    parser.add_argument("--tau2-ns", type=float, default=20.0)
+    parser.add_argument("--tau2-ns", type=float, default=35.0)
     parser.add_argument("--cycles", type=int, default=400)
     parser.add_argument("--phases", type=int, default=4)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ss_hot", "ff_hot"])

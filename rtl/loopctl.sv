@@ -155,6 +155,12 @@ module loopctl #(
         end
       end
 
+      // restart the steady window after an anti-windup pulse
+      if (reset_left != 2'd0) begin
+        steady_blocks <= '0;
+        settled       <= 1'b0;
+      end
+
       // capture once the code equals its rounded mean, or at the time limit
       if (!captured && ((settled && code_next == mean_code) ||
                         track_count == 10'(CAPTURE_LIMIT))) begin
