@@ -134,7 +134,7 @@ module loopctl #(
       if (tracking && !holding) pointer <= wrap_pointer(6'(pointer) + 6'(code_next));
       out_acc <= out_acc + 8'(code_next) - 8'(code);
 
-      // 16-cycle block means in a 2-code window for four blocks
+      // 16-cycle block means in a 2-code window for four blocks after the first
       if (tracking) begin
         block_phase <= block_phase + 4'd1;
         block_sum   <= sum_next;
@@ -149,8 +149,8 @@ module loopctl #(
           end else begin
             if (sum_next < block_min) block_min <= sum_next;
             if (sum_next > block_max) block_max <= sum_next;
-            if (steady_blocks != 3'd4) steady_blocks <= steady_blocks + 3'd1;
-            if (steady_blocks == 3'd3) settled <= 1'b1;
+            if (steady_blocks != 3'd5) steady_blocks <= steady_blocks + 3'd1;
+            if (steady_blocks == 3'd4) settled <= 1'b1;
           end
         end
       end
