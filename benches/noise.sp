@@ -15,7 +15,7 @@ en en ndc diff 0 -0.5
 rsp ep inp 10k noisy=0
 rsn en inn 10k noisy=0
 
-* static logic: chop in one phase, integrators reset, comparator and bias enabled as in conversion
+* static logic: bias on, comparator off, chop in one phase, integrators reset
 vclk clk 0 0
 vcmp_en cmp_en 0 0
 vpd pd 0 0
@@ -120,6 +120,10 @@ end
 
 * integrate each part over its own band
 setplot noise1
+let transfer_ua_v = sqrt(gain2[0])
+let reset_v2 = integ(reset/gain2)
+let reset_uvrms = sqrt(reset_v2[length(reset_v2) - 1])*1e6
+echo "Transfer from the input to the short: $&transfer_ua_v uA/V; reset switch left out: $&reset_uvrms uVrms"
 let unchopped_v2 = integ(unchopped_in)
 let vn_unchopped_uvrms = sqrt(unchopped_v2[length(unchopped_v2) - 1])*1e6
 setplot noise3

@@ -1,0 +1,202 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was sized, and each change of the
+plan since then has been reviewed the same way: by a reviewer who gets only the
+specification and the plan, works failing cases in numbers and reports only
+faults that can be shown. This table keeps every finding, its fix and the test
+or run that covers it. "Pending" means that the covering part is not built yet;
+each such part stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocking
+     - At ff_hot, alpha and beta near 0.2 with 5 to 15 ns node poles and the
+       DAC half a period late: a wake into 50 mV cycles 31, 7, 31 and never
+       locks.
+     - alpha = beta = 0.08 at typical (C1 = 6 pF, C2 = 1.5 pF), anti-windup
+       pulse on int_rst after four cycles of ovr.
+     - Loop study (``model/loop_study.py``, run by ``tests/test_loop_study.py``)
+       with the measured int2 settling (35 ns pole) at every corner, wakes
+       from -100 to +100 mV with a 20 mVpp tone at four phases. Channel bench
+       at ff_hot (rows convert, wake_settle). Wakes at +100 and -100 mV on
+       transistors: pending.
+   * - R2
+     - serious
+     - The raw code always visits codes more than one step from its mean, so a
+       settle test or capture window on the raw code never ends.
+     - Settling and capture are judged on 16-cycle means.
+     - ``benches/settle.py`` with ``tests/test_settle.py`` (a 21.7-mean
+       dither settles, a drifting code never does). Channel bench at every
+       corner.
+   * - R3
+     - minor
+     - The floating R_Z1-C1 branch carries Iu per code, not 2 Iu, so the
+       proportional step was half the planned one.
+     - The step is Iu R_Z1 gm2 R_Z2.
+     - ``benches/int2_step.sp`` measures it on the schematic: 48.1 mV at tt,
+       42.9 to 49.7 mV over corners. The loop study uses 50 mV and locks from
+       25 to 100 mV.
+   * - R4
+     - blocking
+     - pd gave no value to several registers, so outputs were unknown after
+       reset, and a supply ramp with pd low never reset the logic.
+     - ``rst_n`` joins pd, and every register has a reset value.
+     - ``tests/loopctl_tb.sv`` checks that no output is unknown in reset. The
+       logic_reset row and a whole-channel run with pd low from the start:
+       pending (logic bench, model bench).
+   * - R5
+     - serious
+     - In power-down the start-up device sees the zero-current state and
+       conducts about 2.9 uA at ff_hot.
+     - pd disables the start-up device.
+     - ``powerdown`` bench at every corner (0.56 uA at ff_hot); ``bias_start``
+       at every corner.
+   * - R6
+     - serious
+     - With a narrow span the code pins at 31 and an OUT-ACC that integrates
+       raw decisions parts from c for good.
+     - OUT-ACC steps by the change of c and holds while c is saturated; the
+       span was widened (now further, see C1 below).
+     - ``tests/loopctl_tb.sv`` holds the code at 31 for 60 cycles and checks
+       out_acc against c in every cycle. The model's 120 mV pulse: pending.
+   * - R7
+     - serious
+     - A static-code .noise run linearises int1 and int2 at the rails.
+     - The noise bench holds int_rst high and takes the noise current through
+       a short of int1.
+     - ``benches/noise.sp`` prints the operating voltages of int1p, int1n and
+       int2 beside its figure.
+   * - R8
+     - serious
+     - The DAC carries 2.7 uA net at 40 mV, so noise on its gate line reaches
+       the input unchopped.
+     - R1 = 30 kOhm, a gate-line low-pass below 200 Hz bypassed by dac_fast,
+       and a noise bench that includes the bias block.
+     - The low-pass was not met: see ``doc/notes/idac.rst``. The noise bench
+       includes the bias block and the DAC reference and prints the unchopped
+       part apart.
+   * - R9
+     - serious
+     - A narrow long unit gives 1.17 % sigma at ss_cold.
+     - Units of 1.5 by 12 um, each its own instance.
+     - ``dac_units`` at ss_cold with 10 samples (0.585 % mean on the
+       schematic, ``signoff sim``). The extracted array: pending (layout).
+   * - R10
+     - serious
+     - The CI time estimate counted a third of the CPU time.
+     - Short benches, faults on short benches.
+     - CPU time of each bench from the sign-off logs in ``doc/cpu_time.rst``.
+
+Review of the first-cut changes
+-------------------------------
+
+The first transistor cut changed the plan in six ways:
+
+C1
+   The DAC step is 10.0 mV at 27 C (Iu = 333 nA with R1 = 30 kOhm), so a
+   110 mV input stays three codes inside each end at 0 C.
+C2
+   gm1 runs its follower at 1.0 uA and its common-mode sources at 1.0 uA a
+   side, so M2 and M3 carry 6.2 uA and I1 7.2 uA.
+C3
+   gm2 is about 0.92 uS, so the proportional step stays near 50 mV.
+C4
+   dac_fast stays high until 192 cycles after pd falls.
+C5
+   Capture waits for the 16-cycle mean to stay in a 2-code window, then takes
+   the cycle in which c equals the rounded mean.
+C6
+   A channel run at 0 mV with mismatch shows that the choppers work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - If the capture window runs through the 64-cycle wait, it fills while c
+       is held at 16 and captures code 16 against a mean of 19.5 (35 mV
+       residual).
+     - The block means start when tracking starts, and an anti-windup pulse
+       restarts the window. Capture needs the first block mean and four more
+       in the window.
+     - ``tests/loopctl_tb.sv``: no capture before cycle 144 after pd falls,
+       and the captured code is within one of the dither's mean.
+   * - D2
+     - serious
+     - "Well below" has no number, and one seed draws one gm1 offset, so a
+       working chopper fails a tenfold test for 38 % of seeds.
+     - The limit is at most a tenth of the unchopped offset or 0.3 mV,
+       whichever is larger, over at least 1024 cycles, with the unchopped
+       offset from gm1 alone in each chop phase.
+     - Pending (offset bench).
+   * - D3
+     - minor
+     - C6 as written adds about 80 CPU-minutes.
+     - Take the unchopped offset from the short gm1 run.
+     - Pending (offset bench); CPU times in ``doc/cpu_time.rst``.
+   * - D4
+     - minor
+     - The code's in-band quantisation noise is 0.6 to 2.4 uVrms with the
+       larger step, not under 1 uVrms.
+     - Carry the term in the SNDR budget at each corner.
+     - Pending (model bench).
+   * - D5
+     - minor
+     - The locked convert_tt row still describes the step as 7.10 mV; 40 mV
+       decodes as 33.5 mV at 85 C with the PTAT step of 11.93 mV.
+     - The limits are unchanged; the datasheet gives the new step.
+     - Channel bench at ss_hot and ff_hot (row convert).
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A slow DAC gate-line filter can freeze a wrong unit current at wake-up,
+       and a 46 us run takes the wrong code as final.
+     - The filter could not be made slow (gate leakage of the units); it now
+       settles in about a microsecond, and dac_fast stays high to cycle 192
+       all the same.
+     - Channel bench (the gate line has no slow term left). A run that
+       starts with the gate line settled: pending (model bench).
+   * - S2
+     - At 0 C a 100 mV input needs a mean code of 30.98, leaving no room to
+       modulate.
+     - C1: the DAC step is 10.0 mV at 27 C.
+     - ``tests/test_loop_study.py`` shows the old step running off the end
+       at 100 mV at ss_cold and the new one locking. Channel runs at +100 and
+       -100 mV: pending.
+   * - S3
+     - Capture of the raw code can store a code two steps from the mean.
+     - C5: capture in the cycle where c equals the rounded mean.
+     - ``tests/loopctl_tb.sv``; the residual offset on the datasheet:
+       pending (model bench).
+   * - S4
+     - No run puts mismatch into the channel, so a dead chopper passes.
+     - C6 with the limit of D2.
+     - Pending (offset bench).
