@@ -26,7 +26,7 @@ xdut vdd vdd_d 0 inp inn clk rst_n pd code0 code1 code2 code3 code4 captured ovr
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
-tran 1n 46u
+tran 5n 46u
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / v(vdd_d)
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ alogic [dclk drst_n dpd dq] [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dse
 + doff0 doff1 doff2 doff3 doff4 dcaptured dovr] loopctl
 adrive [dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 dsel10 dsel11 dsel12 dsel13 dsel14 dsel15 dsel16 dsel17 dsel18 dsel19 dsel20 dsel21 dsel22 dsel23 dsel24 dsel25 dsel26 dsel27 dsel28 dsel29 dsel30 dchop dint_rst ddac_fast dcmp_en] [sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 chop int_rst dac_fast cmp_en] drive
 aflags [dcode0 dcode1 dcode2 dcode3 dcode4 dcaptured dovr] [code0 code1 code2 code3 code4 captured ovr] drive
-.model sense adc_bridge(in_low={0.3*vdd_d} in_high={0.7*vdd_d} rise_delay=0.1n fall_delay=0.1n)
+.model sense adc_bridge(in_low={0.5*vdd_d} in_high={0.5*vdd_d} rise_delay=0.1n fall_delay=0.1n)
 .model loopctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loopctl"]
 .model drive dac_bridge(out_low=0 out_high={vdd_d} t_rise=0.5n t_fall=0.5n)
 
