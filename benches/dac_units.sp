@@ -16,7 +16,7 @@ vn int1n 0 0.35
 
 * Reference resistor for the step, as R1 in gm1
 vr r1a 0 0.1
-xr1 r1a 0 0 rppd w=1u l=116.1u
+xr1 r1a 0 0 rppd w=1u l=109u
 
 * Thermometer code, one more unit every microsecond
 * The gate-line filter is bypassed, so each step settles within the microsecond.

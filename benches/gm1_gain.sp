@@ -27,7 +27,7 @@ xgm vdd vdd_d 0 inp inn chop int_rst int1p int1n ib vcm1 gm1
 
 * replica of R1 for the ideal transconductance at this corner
 vr1 r1top 0 1
-xr1ref r1top 0 0 rppd w=1u l=115.8u
+xr1ref r1top 0 0 rppd w=1u l=109u
 
 .control
 set num_threads=1

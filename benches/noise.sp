@@ -109,7 +109,7 @@ foreach plotname noise1 noise3
   setplot $plotname
   let gain2 = (onoise_spectrum/inoise_spectrum)^2
   let chopped = 0*frequency
-  foreach dev xpref.nsg13_lv_pmos xpnb.nsg13_lv_pmos xncb.nsg13_lv_nmos xnb.nsg13_lv_nmos xchbp.nsg13_lv_pmos xchbn.nsg13_lv_nmos xchdp.nsg13_lv_pmos xchdn.nsg13_lv_nmos xsia.nsg13_lv_nmos xsib.nsg13_lv_nmos xsic.nsg13_lv_nmos xsid.nsg13_lv_nmos xi1a.nsg13_lv_pmos xi1b.nsg13_lv_pmos xm1a.nsg13_lv_pmos xm1b.nsg13_lv_pmos xsnka.nsg13_lv_nmos xsnkb.nsg13_lv_nmos xcasa.nsg13_lv_nmos xcasb.nsg13_lv_nmos xm2a.nsg13_lv_nmos xm2b.nsg13_lv_nmos xr1.nr1 xm3a.nsg13_lv_nmos xm3b.nsg13_lv_nmos xcmfa.nsg13_lv_pmos xcmfb.nsg13_lv_pmos xcmca.nsg13_lv_pmos xcmcb.nsg13_lv_pmos xcta.nsg13_lv_pmos xctb.nsg13_lv_pmos xcsa.nsg13_lv_pmos xcra.nsg13_lv_pmos xcsb.nsg13_lv_pmos xcrb.nsg13_lv_pmos xcdi.nsg13_lv_nmos xcmo.nsg13_lv_nmos xcmg.nsg13_lv_pmos xsoa.nsg13_lv_nmos xsob.nsg13_lv_nmos xsoc.nsg13_lv_nmos xsod.nsg13_lv_nmos
+  foreach dev xpref.nsg13_lv_pmos xpnb.nsg13_lv_pmos xncb.nsg13_lv_nmos xncd.nsg13_lv_nmos xpns.nsg13_lv_pmos xnb.nsg13_lv_nmos xchbp.nsg13_lv_pmos xchbn.nsg13_lv_nmos xchdp.nsg13_lv_pmos xchdn.nsg13_lv_nmos xsia.nsg13_lv_nmos xsib.nsg13_lv_nmos xsic.nsg13_lv_nmos xsid.nsg13_lv_nmos xi1a.nsg13_lv_pmos xi1b.nsg13_lv_pmos xm1a.nsg13_lv_pmos xm1b.nsg13_lv_pmos xsnka.nsg13_lv_nmos xsnkb.nsg13_lv_nmos xcasa.nsg13_lv_nmos xcasb.nsg13_lv_nmos xm2a.nsg13_lv_nmos xm2b.nsg13_lv_nmos xr1.nr1 xrnb.nr1 xrsa.nr1 xrsb.nr1 xrref.nr1 xrsm.nr1 xri1a.nr1 xri1b.nr1 xm3a.nsg13_lv_nmos xm3b.nsg13_lv_nmos xcmfa.nsg13_lv_pmos xcmfb.nsg13_lv_pmos xcmca.nsg13_lv_pmos xcmcb.nsg13_lv_pmos xcta.nsg13_lv_pmos xctb.nsg13_lv_pmos xcsa.nsg13_lv_pmos xcra.nsg13_lv_pmos xcsb.nsg13_lv_pmos xcrb.nsg13_lv_pmos xcdi.nsg13_lv_nmos xcmo.nsg13_lv_nmos xcmg.nsg13_lv_pmos xsoa.nsg13_lv_nmos xsob.nsg13_lv_nmos xsoc.nsg13_lv_nmos xsod.nsg13_lv_nmos
     let chopped = chopped + onoise_n.xgm1.$dev^2
   end
   let reset = onoise_n.xgm1.xrst.nsg13_lv_nmos^2

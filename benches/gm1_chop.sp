@@ -1,0 +1,42 @@
+gm1 transconductance with the chopper running, int1 held at 0.35 V
+
+* supplies and references
+vdd vdd 0 {vdd}
+vdd_d vdd_d 0 {vdd_d}
+iref vdd ibsink 0
+iib ib 0 1u
+vcm1 vcm1 0 0.35
+
+* electrode at 40 mV through 10 kOhm each
+vinp ep 0 {0.30 + 0.040}
+vinn en 0 0.30
+rsp ep inp 10k
+rsn en inn 10k
+
+* chopper at 640 kHz, integrator reset off
+vchop chop 0 pulse(0 {vdd_d} 0.2u 0.5n 0.5n 780.75n 1.5625u)
+vrst int_rst 0 0
+
+* int1 held at the common mode, with the DAC stand-in of 5.15 uA per node
+vholdp int1p 0 0.35
+vholdn int1n 0 0.35
+idacp vdd int1p 5.15u
+idacn vdd int1n 5.15u
+
+xgm vdd vdd_d 0 inp inn chop int_rst int1p int1n ib vcm1 gm1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 0.5n 6.45u
+let idiff = i(vholdn) - i(vholdp)
+meas tran i_chop avg idiff from=1.763u to=6.45u
+meas tran i_static avg idiff from=0.05u to=0.19u
+let gm_chop_us = i_chop / 0.040 * 1e6
+let gm_static_us = i_static / 0.040 * 1e6
+let chop_loss_pct = 100 * (1 - i_chop / i_static)
+echo "gm_chop_us = $&gm_chop_us"
+echo "gm_static_us = $&gm_static_us"
+echo "chop_loss_pct = $&chop_loss_pct"
+.endc
+.end
