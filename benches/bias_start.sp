@@ -83,6 +83,7 @@ echo "vcm1_v = $&vcm1_v"
 echo "vref_v = $&vref_v"
 echo "idd_ua = $&idd_ua"
 echo "ipd_ua = $&ipd_ua"
+rusage
 .endc
 
 .end

@@ -35,5 +35,6 @@ meas tran i_vdd avg i(vdd) from=26u to=46u
 meas tran v_vdd avg v(vdd) from=26u to=46u
 let p_analog_uw = -i_vdd * v_vdd * 1e6
 echo "p_analog_uw = $&p_analog_uw"
+rusage
 .endc
 .end

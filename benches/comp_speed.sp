@@ -115,6 +115,7 @@ echo "i_off_na = $&i_off_na"
 let dev = abs(v(int2a)[ia, ib] - 0.451)
 let kick_mv = 1000 * vecmax(dev)
 echo "kick_mv = $&kick_mv"
+rusage
 .endc
 
 .end

@@ -121,6 +121,7 @@ let step_mv = iu * rref * 1e3
 echo "unit_sigma_pct = $&unit_sigma_pct"
 echo "iu_na = $&iu_na"
 echo "step_mv = $&step_mv"
+rusage
 .endc
 
 .end

@@ -38,5 +38,6 @@ let chop_loss_pct = 100 * (1 - i_chop / i_static)
 echo "gm_chop_us = $&gm_chop_us"
 echo "gm_static_us = $&gm_static_us"
 echo "chop_loss_pct = $&chop_loss_pct"
+rusage
 .endc
 .end

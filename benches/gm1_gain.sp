@@ -116,5 +116,6 @@ let hcmv = $hc*1000
 echo "vdd_x_min_mv = $&hxmv"
 echo "x_y_min_mv = $&hymv"
 echo "cascode_vds_min_mv = $&hcmv"
+rusage
 .endc
 .end

@@ -90,5 +90,6 @@ end
 let dcgain = loopdb[0]
 echo "CM loop: $&dcgain dB at 1 kHz, crossing at $&fc Hz"
 echo "cm_pm_deg = $&pm"
+rusage
 .endc
 .end

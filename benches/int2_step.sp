@@ -108,6 +108,7 @@ let i_vdd_ua = -1e6 * mean(supply[1200,1990])
 echo "step_mv = $&step_mv"
 echo "t_settle_ns = $&t_settle_ns"
 echo "i_vdd_ua = $&i_vdd_ua"
+rusage
 .endc
 
 .end

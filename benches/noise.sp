@@ -134,5 +134,6 @@ let vn_unchopped_uvrms = noise1.vn_unchopped_uvrms
 echo "vn_chopped_uvrms = $&vn_chopped_uvrms"
 echo "vn_unchopped_uvrms = $&vn_unchopped_uvrms"
 echo "vn_ap_uvrms = $&vn_ap_uvrms"
+rusage
 .endc
 .end

@@ -31,5 +31,6 @@ let i_pd_ua = -i_vdd * 1e6
 let i_pd_logic_ua = -i_vdd_d * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_logic_ua = $&i_pd_logic_ua"
+rusage
 .endc
 .end
