@@ -61,7 +61,7 @@ Review of the plan
      - In power-down the start-up device sees the zero-current state and
        conducts about 2.9 uA at ff_hot.
      - pd disables the start-up device.
-     - ``powerdown`` bench at every corner (0.56 uA at ff_hot); ``bias_start``
+     - ``powerdown`` bench at every corner (0.28 uA at ff_hot); ``bias_start``
        at every corner.
    * - R6
      - serious
@@ -84,15 +84,18 @@ Review of the plan
        the input unchopped.
      - R1 = 30 kOhm, a gate-line low-pass below 200 Hz bypassed by dac_fast,
        and a noise bench that includes the bias block.
-     - The low-pass was not met: see ``doc/notes/idac.rst``. The noise bench
-       includes the bias block and the DAC reference and prints the unchopped
-       part apart.
+     - The low-pass could not be built, because the thin-oxide units leak
+       through their gates (``doc/notes/idac.rst``). The bias core now runs at
+       1.5 uA a branch with degenerated mirrors, and the DAC master is six
+       units. The noise bench includes the bias block and the DAC reference
+       and prints the unchopped part apart: 4.2 uVrms at tt, 4.9 at ss_hot.
    * - R9
      - serious
      - A narrow long unit gives 1.17 % sigma at ss_cold.
-     - Units of 1.5 by 12 um, each its own instance.
-     - ``dac_units`` at ss_cold with 10 samples (0.585 % mean on the
-       schematic, ``signoff sim``). The extracted array: pending (layout).
+     - Units of 2.1 by 17 um, each its own instance.
+     - ``dac_units`` at ss_cold with 10 samples in the sign-off (0.34 % to
+       0.40 % in four samples with ``signoff sim``, schematic). The extracted
+       array: pending (layout).
    * - R10
      - serious
      - The CI time estimate counted a third of the CPU time.

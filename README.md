@@ -24,19 +24,35 @@ input is (mean code − 15.5) × 10.0 mV.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (hand-written SPICE
-on the kit's devices, estimated wire loads, no layout), at typical (tt: 1.2 V,
-27 C) unless the table says otherwise. The run that made it is named beside it.
-Figures at the other corners, and every row that is not met yet, are listed in
-`signoff/pending`.
+Every figure below is from a simulation of the schematic: hand-written SPICE on
+the kit's devices with estimated wire loads and no layout, run one bench at one
+corner with `signoff sim`. The noise figure is an estimate from `.noise`
+integrated around the chopping frequency, because ngspice has no periodic noise
+analysis. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
+85 C) and ff_hot (1.32 V, 85 C).
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Decoded input for 40 mV (whole channel) | see `signoff/pending` | 38 to 42 mV | `channel` bench, `signoff sim` |
-| Wake settling from power-down release | see `signoff/pending` | at most 20 us | `channel` bench |
-| Analog supply power in conversion | see `signoff/pending` | at most 48 uW | `channel` bench |
-| Power-down current, ff_hot | 0.56 uA | at most 1 uA | `powerdown` bench, `signoff sim --corner ff_hot` |
-| DAC unit sigma, ss_cold, mean of 10 seeds | 0.585 % | at most 1.0 % | `dac_units` bench, `signoff sim --samples` |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Decoded input for 40 mV, whole channel (mV) | 39.8 | 44.8 | 33.1 | 31.8 | 38 to 42 at tt, 30 to 50 | `channel` |
+| Wake settling after pd release (us) | 8.7 | 9.3 | 8.8 | 7.3 | at most 20 | `channel` |
+| Analog supply power in conversion (uW) | 45.4 | 32.4 | 42.8 | 69.2 | at most 48 at tt | `channel` |
+| Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | 7.0 | 7.0 | 8.2 | 7.5 | at most 9 | `noise` |
+| Power-down current (uA) | 0.012 | 0.001 | 0.043 | 0.28 | at most 1 | `powerdown` |
+| Bias start-up after pd release (us) | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
+| Bias start-up after a 50 us supply ramp (us) | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
+| Follower loop phase margin (deg) | 80 | 76 | 81 | 85 | at least 60 | `gm1_loops` |
+| Common-mode loop phase margin (deg) | 66 | 65 | 69 | 68 | at least 60 | `gm1_loops` |
+
+The DAC unit mismatch at ss_cold, the spread of the 31 unit currents, was
+0.34 % to 0.40 % in four fixed-seed samples of `dac_units` (limit: a mean of at
+most 1.0 % over ten samples, on the extracted array, which is not drawn yet).
+
+![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
+
+The plot shows the feedback code of the `channel` run at tt and its 16-cycle
+mean; `doc/plots/plot_wake.py` draws it from the run's `code.txt`. The
+datasheet in `doc/datasheet.rst` gives the block figures, and `signoff/pending`
+lists every row and part that is not met or not built yet.
 
 ## Using it
 
@@ -52,8 +68,10 @@ make test     # runs the project's tests, then signoff run signoff/copdds.toml
 ```
 
 `make` prints the settle time, the decoded input and the analog power of the
-whole channel at typical. `make test` takes most of an hour of CPU time over
-the four corners. `make study` runs the loop study alone.
+whole channel at typical, which takes about 20 minutes of one core. `make test`
+takes about two hours of CPU time over the four corners, most of it in the four
+whole-channel runs, which `signoff run` starts side by side. `make study` runs
+the loop study alone.
 
 ## Files
 
