@@ -93,14 +93,15 @@ Review of the plan
      - serious
      - A narrow long unit gives 1.17 % sigma at ss_cold.
      - Units of 2.1 by 17 um, each its own instance.
-     - ``dac_units`` at ss_cold with 10 samples in the sign-off (0.34 % to
-       0.40 % in four samples with ``signoff sim``, schematic). The extracted
-       array: pending (layout).
+     - ``dac_units`` at ss_cold with 10 samples in the sign-off: 0.39 %
+       mean on the schematic. The extracted array: pending (layout).
    * - R10
      - serious
      - The CI time estimate counted a third of the CPU time.
      - Short benches, faults on short benches.
-     - CPU time of each bench from the sign-off logs in ``doc/cpu_time.rst``.
+     - CPU time of each bench from the sign-off logs in ``doc/cpu_time.rst``:
+       85 CPU-minutes, 20 minutes of wall time on 8 cores. The channel deck
+       takes 18 to 20 minutes at every corner, above the plan's 10.
 
 Review of the first-cut changes
 -------------------------------

@@ -43,14 +43,16 @@ analysis. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 | Follower loop phase margin (deg) | 80 | 76 | 81 | 85 | at least 60 | `gm1_loops` |
 | Common-mode loop phase margin (deg) | 66 | 65 | 69 | 68 | at least 60 | `gm1_loops` |
 
-The DAC unit mismatch at ss_cold, the spread of the 31 unit currents, was
-0.34 % to 0.40 % in four fixed-seed samples of `dac_units` (limit: a mean of at
-most 1.0 % over ten samples, on the extracted array, which is not drawn yet).
+The DAC unit mismatch at ss_cold, the spread of the 31 unit currents about
+their mean, is 0.39 % as the mean of ten fixed-seed samples of `dac_units` in
+`signoff run` (limit 1.0 %). The specification holds it on the extracted array,
+which is not drawn yet, so this figure is from the schematic too.
 
 ![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
 
 The plot shows the feedback code of the `channel` run at tt and its 16-cycle
-mean; `doc/plots/plot_wake.py` draws it from the run's `code.txt`. The
+mean; `doc/plots/plot_wake.py` (which needs matplotlib) generated it from the
+run's `code.txt`. The
 datasheet in `doc/datasheet.rst` gives the block figures, and `signoff/pending`
 lists every row and part that is not met or not built yet.
 
