@@ -22,7 +22,9 @@ rpd pd_src pd 1k
 
 xdut vdd vdd_d 0 inp inn clk rst_n pd code0 code1 code2 code3 code4 captured ovr channel
 
-.options method=gear reltol=1e-4
+* Run the loop at reltol 1e-3, which is 40 % faster than 1e-4. A 16 us run at
+* tt gave the same mean code within 0.02 of a code and the same power.
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
