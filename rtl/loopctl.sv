@@ -23,8 +23,6 @@ module loopctl #(
     output logic        ovr
 );
 
-  localparam int UNITS = 31;
-
   // power-down synchroniser, reset into power-down
   logic pd_meta, pd_sync;
   always_ff @(negedge clk or negedge rst_n) begin
@@ -42,7 +40,6 @@ module loopctl #(
     logic [61:0] doubled;
     logic [30:0] thermometer;
     thermometer = (31'h1 << count) - 31'h1;
-    if (count == 5'd31) thermometer = {UNITS{1'b1}};
     doubled = {31'h0, thermometer} << start;
     return doubled[30:0] | doubled[61:31];
   endfunction
@@ -68,7 +65,7 @@ module loopctl #(
   logic [8:0] sum_next;
   logic [4:0] mean_code;
 
-  assign tracking  = (wake_count == 9'(WAIT_CYCLES)) || (wake_count > 9'(WAIT_CYCLES));
+  assign tracking  = wake_count >= 9'(WAIT_CYCLES);
   assign holding   = !tracking || (reset_left != 2'd0);
   assign step_down = cmp;
   assign push      = tracking && !holding &&
