@@ -5,8 +5,11 @@ copdds converts one electrode of a neural probe with a DC-coupled
 delta-delta-sigma loop. The feedback code c (0 to 31) follows the electrode
 voltage at one step per 10.24 MHz cycle, and the decoded input is
 (mean code − 15.5) × 10.0 mV. Every figure here comes from the schematic
-(kit devices, estimated wire loads, no layout), each bench run at one corner
-with ``signoff sim``. Nothing here is from an extracted layout or from the
+(kit devices, estimated wire loads, no layout). The channel, noise,
+power-down, bias and loop figures are from one whole ``signoff run`` on a clean
+clone; the block figures that no row judges (gm1 transconductance and current,
+int2, comp, vcm1, vref) are from ``signoff sim`` of their benches, one corner at
+a time. Nothing here is from an extracted layout or from the
 model, which are not built yet.
 
 Corners
@@ -65,16 +68,16 @@ Bench ``channel``: power-down released at 1 us, 40 mV through 10 kOhm, 46 us.
 ========================================  =====  =======  ======  ======
 Figure                                    tt     ss_cold  ss_hot  ff_hot
 ========================================  =====  =======  ======  ======
-Decoded input (mV)                        39.8   44.8     33.1    31.8
-Mean code over the last 256 cycles        19.48  19.98    18.81   18.68
-Settling after pd release (us)            8.7    9.3      8.8     7.3
-Analog supply power (uW)                  45.4   32.4     42.8    69.2
+Decoded input (mV)                        40.0   44.9     33.1    31.8
+Mean code over the last 256 cycles        19.50  19.99    18.81   18.68
+Settling after pd release (us)            8.6    9.3      8.8     7.3
+Analog supply power (uW)                  45.5   32.4     42.8    69.2
 ========================================  =====  =======  ======  ======
 
 Settling is the time from pd release until the code, averaged over one chopper
 period (16 cycles), stays within one step of the mean of the last 256 cycles.
 The loop logic holds the integrators in reset for 64 cycles (6.25 us) after pd
-falls, so the loop itself settles in about 2.5 us.
+falls, so the loop itself settles in about 2.3 us.
 
 Noise and power-down
 --------------------

@@ -100,8 +100,8 @@ Review of the plan
      - The CI time estimate counted a third of the CPU time.
      - Short benches, faults on short benches.
      - CPU time of each bench from the sign-off logs in ``doc/cpu_time.rst``:
-       85 CPU-minutes, 20 minutes of wall time on 8 cores. The channel deck
-       takes 18 to 20 minutes at every corner, above the plan's 10.
+       47 CPU-minutes, 11 minutes of wall time on 8 cores. The channel deck
+       takes 8 to 11 minutes a corner (9.6 at ss_cold) at reltol 1e-3.
 
 Review of the first-cut changes
 -------------------------------

@@ -25,17 +25,18 @@ input is (mean code − 15.5) × 10.0 mV.
 ## Results
 
 Every figure below is from a simulation of the schematic: hand-written SPICE on
-the kit's devices with estimated wire loads and no layout, run one bench at one
-corner with `signoff sim`. The noise figure is an estimate from `.noise`
+the kit's devices with estimated wire loads and no layout, taken from one whole
+`signoff run signoff/copdds.toml` on a clean clone (the run that `make test`
+makes). The noise figure is an estimate from `.noise`
 integrated around the chopping frequency, because ngspice has no periodic noise
 analysis. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 85 C) and ff_hot (1.32 V, 85 C).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Decoded input for 40 mV, whole channel (mV) | 39.8 | 44.8 | 33.1 | 31.8 | 38 to 42 at tt, 30 to 50 | `channel` |
-| Wake settling after pd release (us) | 8.7 | 9.3 | 8.8 | 7.3 | at most 20 | `channel` |
-| Analog supply power in conversion (uW) | 45.4 | 32.4 | 42.8 | 69.2 | at most 48 at tt | `channel` |
+| Decoded input for 40 mV, whole channel (mV) | 40.0 | 44.9 | 33.1 | 31.8 | 38 to 42 at tt, 30 to 50 | `channel` |
+| Wake settling after pd release (us) | 8.6 | 9.3 | 8.8 | 7.3 | at most 20 | `channel` |
+| Analog supply power in conversion (uW) | 45.5 | 32.4 | 42.8 | 69.2 | at most 48 at tt | `channel` |
 | Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | 7.0 | 7.0 | 8.2 | 7.5 | at most 9 | `noise` |
 | Power-down current (uA) | 0.012 | 0.001 | 0.043 | 0.28 | at most 1 | `powerdown` |
 | Bias start-up after pd release (us) | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
@@ -70,9 +71,10 @@ make test     # runs the project's tests, then signoff run signoff/copdds.toml
 ```
 
 `make` prints the settle time, the decoded input and the analog power of the
-whole channel at typical, which takes about 20 minutes of one core. `make test`
-takes about two hours of CPU time over the four corners, most of it in the four
-whole-channel runs, which `signoff run` starts side by side. `make study` runs
+whole channel at typical, which takes about 10 minutes of one core. `make test`
+takes about 50 minutes of CPU time over the four corners, most of it in the four
+whole-channel runs, which `signoff run` starts side by side (11 minutes of wall
+time on 8 cores). `make study` runs
 the loop study alone.
 
 ## Files
