@@ -1,0 +1,23 @@
+* copdds channel drive
+
+* Shared by the channel and powerdown benches; each deck adds its own pd_src.
+.include ../cells/channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_d vdd_d 0 {vdd_d}
+
+* electrode: 40 mV offset on 0.30 V through 10 kOhm each
+vinp ep 0 {0.30 + 0.040}
+vinn en 0 0.30
+rsp ep inp 10k
+rsn en inn 10k
+
+* 10.24 MHz clock and power-on reset
+vclk clk_src 0 pulse(0 {vdd_d} 0 1n 1n 47.83n 97.66n)
+rclk clk_src clk 200
+vrst rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd_d})
+rrst rst_src rst_n 1k
+rpd pd_src pd 1k
+
+xdut vdd vdd_d 0 inp inn clk rst_n pd code0 code1 code2 code3 code4 captured ovr channel
