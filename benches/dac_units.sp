@@ -1,28 +1,20 @@
-* DAC unit currents, one unit at a time
+DAC unit currents, one unit at a time
 
-* Supplies
+.include ../cells/bias.spice
+.include ../cells/idac.spice
+
+* supplies
 vdd vdd 0 {vdd}
 vddd vdd_d 0 {vdd_d}
 vpd pd 0 0
 
-* Bias and its other loads
-xbias vdd 0 pd ib_gm1 ib_dac ib_int2 vcm1 vref bias
-xlg ib_gm1 ib_gm1 vdd vdd sg13_lv_pmos w=2u l=4u
-xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=1u l=4u
-
-* Integrator nodes held at the common mode
-vp int1p 0 0.35
-vn int1n 0 0.35
-
-* Reference resistor for the step, as R1 in gm1
-vr r1a 0 0.1
-xr1 r1a 0 0 rppd w=1u l=109u
-
-* Thermometer code, one more unit every microsecond
-* The gate-line filter is bypassed, so each step settles within the microsecond.
+* stimulus
+* One more unit every microsecond with the gate-line filter bypassed, so each step
+* settles within its microsecond. Unit 0 turns off again at 32.2 us for the falling edge.
 vfast fast_src 0 {vdd_d}
 rfast fast_src fast 1k
-vs0 s0_src 0 pwl(0 0 1.000u 0 1.001u {vdd_d})
+
+vs0 s0_src 0 pwl(0 0 1.000u 0 1.001u {vdd_d} 32.200u {vdd_d} 32.201u 0)
 rs0 s0_src s0 1k
 vs1 s1_src 0 pwl(0 0 2.000u 0 2.001u {vdd_d})
 rs1 s1_src s1 1k
@@ -85,16 +77,60 @@ rs29 s29_src s29 1k
 vs30 s30_src 0 pwl(0 0 31.000u 0 31.001u {vdd_d})
 rs30 s30_src s30 1k
 
-* Converter under test
-xdac vdd vdd_d 0 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 int1p int1n ib_dac fast idac
+* device under test
+xbias vdd 0 pd ib_gm1 ib_dac ib_int2 vcm1 vref bias
+vib ib_dac ib 0
+xdac vdd vdd_d 0 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 int1p int1n ib fast idac
+
+* load
+* The bias block's other outputs see their usual diodes, and the integrator nodes sit
+* at the common mode.
+xlg ib_gm1 ib_gm1 vdd vdd sg13_lv_pmos w=2u l=4u
+xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=1u l=4u
+vp int1p 0 0.35
+vn int1n 0 0.35
+
+* The rppd resistor stands for R1 of gm1 and turns the unit current into the step.
+vr r1a 0 0.1
+xr1 r1a 0 0 rppd w=1u l=109u
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 5n 32.0u
 
-* Resample on a 5 ns grid so that windows are index ranges
-linearize i(vp) i(vr)
+* cascode margins and master voltages at code 0
+op
+let master_margin = abs(@n.xdac.xsteer.xmc0.nsg13_lv_pmos[vds]) - abs(@n.xdac.xsteer.xmc0.nsg13_lv_pmos[vdss])
+let unit_margin = abs(@n.xdac.xsteer.xmk0.nsg13_lv_pmos[vds]) - abs(@n.xdac.xsteer.xmk0.nsg13_lv_pmos[vdss])
+let casc_margin_mv = 500 * (master_margin + unit_margin - abs(master_margin - unit_margin))
+let source_vds_mv = 1e3 * (v(vdd) - v(xdac.am))
+let master_vds_mv = 1e3 * (v(xdac.am) - v(ib))
+echo "casc_margin_mv = $&casc_margin_mv"
+echo "source_vds_mv = $&source_vds_mv"
+echo "master_vds_mv = $&master_vds_mv"
+
+tran 5n 33u
+
+* unit 0's cascode drain around its two edges
+* A floating x shows as a rise, because the unit pushes its current into it. The dip
+* is the feedthrough of the switch gates.
+meas tran x_rest1 avg v(xdac.xsteer.x0) from=0.9u to=0.99u
+meas tran x_high1 max v(xdac.xsteer.x0) from=0.99u to=1.2u
+meas tran x_low1 min v(xdac.xsteer.x0) from=0.99u to=1.2u
+meas tran x_rest2 avg v(xdac.xsteer.x0) from=32.1u to=32.19u
+meas tran x_high2 max v(xdac.xsteer.x0) from=32.19u to=32.4u
+meas tran x_low2 min v(xdac.xsteer.x0) from=32.19u to=32.4u
+let rise1 = x_high1 - x_rest1
+let rise2 = x_high2 - x_rest2
+let dip1 = x_rest1 - x_low1
+let dip2 = x_rest2 - x_low2
+let x_float_mv = 500 * (rise1 + rise2 + abs(rise1 - rise2))
+let x_dip_mv = 500 * (dip1 + dip2 + abs(dip1 - dip2))
+echo "x_float_mv = $&x_float_mv"
+echo "x_dip_mv = $&x_dip_mv"
+
+* resample on a 5 ns grid so that windows are index ranges
+linearize i(vp) i(vr) i(vib)
 let ip = vector(32)
 let k = 0
 while k < 32
@@ -104,7 +140,7 @@ while k < 32
   let k = k + 1
 end
 
-* Take each unit as the difference of consecutive codes
+* each unit is the difference of consecutive codes
 let unit = vector(31)
 let k = 0
 while k < 31
@@ -116,10 +152,14 @@ let dev = unit - iu
 let sigma = sqrt(mean(dev * dev) * 31 / 30)
 let unit_sigma_pct = 100 * sigma / iu
 let iu_na = iu * 1e9
+let imaster = abs(mean(i(vib)[140,190]))
+let unit_ratio = iu / (imaster / 6)
 let rref = -0.1 / mean(i(vr)[200,400])
 let step_mv = iu * rref * 1e3
+
 echo "unit_sigma_pct = $&unit_sigma_pct"
 echo "iu_na = $&iu_na"
+echo "unit_ratio = $&unit_ratio"
 echo "step_mv = $&step_mv"
 rusage
 .endc

@@ -4,10 +4,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_idac_matches_its_generator(tmp_path):
-    target = tmp_path / "idac.spice"
-    subprocess.run([sys.executable, str(ROOT / "cells" / "gen_idac.py"), str(target)], check=True)
-    assert target.read_text() == (ROOT / "cells" / "idac.spice").read_text()
+@pytest.mark.parametrize("cell", ["idac", "idac_array", "idac_steer"])
+def test_idac_matches_its_generator(tmp_path, cell):
+    subprocess.run([sys.executable, str(ROOT / "cells" / "gen_idac.py"), str(tmp_path)], check=True)
+    assert (tmp_path / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
