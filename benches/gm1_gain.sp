@@ -1,37 +1,40 @@
 gm1 transfer and headroom with int1 held at 0.35 V
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vdd_d vdd_d 0 {vdd_d}
 vdac vdac 0 {vdd}
 iref ib 0 1u
 vcm1 vcm1 0 0.35
 
+* stimulus
 * electrode: inn at vcm, inp at vcm + vid, both through 10 kOhm
 vcm vcm 0 0.30
 vid inp_src vcm 0
 rinp inp_src inp 10k
 rinn vcm inn 10k
-
-* logic levels
 vchop chop 0 0
 vrst int_rst 0 0
 
+* device under test
+xgm vdd vdd_d 0 inp inn chop int_rst int1p int1n ib vcm1 gm1
+
+* load
 * int1 held at the common mode, with the DAC stand-in of 5.15 uA per node
 vholdp int1p 0 0.35
 vholdn int1n 0 0.35
 idacp vdac int1p 5.15u
 idacn vdac int1n 5.15u
 
-xgm vdd vdd_d 0 inp inn chop int_rst int1p int1n ib vcm1 gm1
-
 * replica of R1 for the ideal transconductance at this corner
 vr1 r1top 0 1
 xr1ref r1top 0 0 rppd w=1u l=109u
 
+* options
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
 
 * block current at vid = 0, reference current included
 op
@@ -39,6 +42,8 @@ let ivdd = -i(vdd)*1e6
 let r1 = 1/(-i(vr1))
 echo "i_vdd_ua = $&ivdd"
 echo "R1 replica $&r1 Ohm"
+let m2_drain_int1_mv = (v(xgm.drna) - 0.35)*1000
+echo "m2_drain_int1_mv = $&m2_drain_int1_mv"
 let gideal = 2/r1
 set gideal = "$&gideal"
 
