@@ -1,31 +1,39 @@
-* bias start-up on a supply ramp and after power-down
+bias start-up on a supply ramp and after power-down
 
-* Supply ramp, then a power-down pulse
-* The supply ramps from 0 over 50 us with pd low. pd is asserted at 80 us and released at 90 us.
+* supplies
+* The supply ramps from 0 over 50 us with pd low.
 vdd vdd 0 pwl(0 0 50u {vdd})
+
+* stimulus
+* pd is asserted at 80 us and released at 90 us.
 vpd pd_src 0 pwl(0 0 80u 0 80.001u {vdd} 90u {vdd} 90.001u 0)
 rpd pd_src pd 1k
 
-* Receiving diodes at the reference pins
+* device under test
+xbias vdd 0 pd ib_gm1 ib_dac ib_int2 vcm1 vref bias
+
+* load
+* receiving diodes at the reference pins
 vsg vdd sg 0
 xlg ib_gm1 ib_gm1 sg sg sg13_lv_pmos w=2u l=4u
 vsd vdd sd 0
 xld0 ib_dac ib_dac sd sd sg13_lv_pmos w=1.5u l=12u
 xld1 ib_dac ib_dac sd sd sg13_lv_pmos w=1.5u l=12u
 xld2 ib_dac ib_dac sd sd sg13_lv_pmos w=1.5u l=12u
-xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=1u l=4u
+xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=4u l=8u           ; as the int2 bias diode
 
-* Reference loads: gates and the int2 reset switch
+* gates on vcm1 and vref, and the int2 reset switch
 xgc vdd vcm1 vdd vdd sg13_lv_pmos w=4u l=4u
 xgr vdd vref vdd vdd sg13_lv_pmos w=4u l=4u
 xsr vref vdd int2 0 sg13_lv_nmos w=1u l=0.13u
 cint2 int2 0 1.5p
 
-xbias vdd 0 pd ib_gm1 ib_dac ib_int2 vcm1 vref bias
+* options
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+echo "bias_start: ramping the supply, then pulsing pd"
 tran 10n 110u
 
 * Resample on a 10 ns grid so that windows are index ranges

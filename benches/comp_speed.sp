@@ -1,19 +1,21 @@
-* comp block bench: decision time, supply current, kickback
+comp block bench: decision time, supply current, kickback
 
-.param period=97.66n edge=50n
-
-* supplies, one per comparator
+* supplies
+* One supply for each comparator, so that each current is read alone.
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 vddc vddc 0 {vdd}
 ven en 0 {vdd_d}
 voff off 0 0
 
+* stimulus
+.param period=97.66n edge=50n
+
 * clock from the logic through its driver resistance
 vclk clks 0 pulse(0 {vdd_d} {edge} 1n 1n {period/2-1n} {period})
 rclk clks clk 100
 
-* int2 stand-in: source impedance, then the zero resistor and integrating capacitor
+* int2 stand-in at +1 mV, -1 mV and 0 mV: source impedance, then R_Z2 and C2
 vin2a in2a 0 0.451
 vin2b in2b 0 0.449
 vin2c in2c 0 0.450
@@ -39,23 +41,26 @@ cra refa 0 1.5p
 crb refb 0 1.5p
 crc refc 0 1.5p
 
-* comparators at +1 mV, at -1 mV, and disabled
+* device under test
+* Comparators at +1 mV, at -1 mV, and disabled.
 xa vdda 0 int2a refa clk en qa qba comp
 xb vddb 0 int2b refb clk en qb qbb comp
 xc vddc 0 int2c refc clk off qc qbc comp
 
-* logic input load
+* load
 cqa qa 0 5f
 cqba qba 0 5f
 cqb qb 0 5f
 cqbb qbb 0 5f
+
+* options
+.option method=gear reltol=1e-4
 
 * start each latch on the wrong answer so that the first decision flips it
 .ic v(qa)=0 v(qba)={vdd} v(qb)={vdd} v(qbb)=0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 
 echo "comp_speed: running eight clock periods"
 save vdda qa qba qb qbb int2a i(vdda) i(vddc)

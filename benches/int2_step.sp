@@ -1,36 +1,44 @@
-* int2 block bench: step, transconductance, linearity, swing
+int2 block bench: step, transconductance, linearity, swing, saturation margins
 
-* supplies and bias stand-ins
+* supplies
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd}
 vddc vddc 0 {vdd}
-bib ib 0 i=0.25u*(temper+273.15)/300.15
-bibh ibh 0 i=0.25u*(temper+273.15)/300.15
+vddb vddb 0 {vdd}
+vpd pd 0 0
 vref vref 0 0.45
 
-* int1 drive through the source impedance of the first integrator
-vcm cm 0 0.35
+* stimulus
+* One DAC code steps int1 by Iu*R_Z1 = 66.6 mV, fed through the source impedance of
+* the first integrator. The held copy gets its differential input from vid. Both sit
+* at vcm1, the common mode that gm1 holds at int1.
 vstep step 0 pwl(0 0 2u 0 2.001u 66.6m)
 ep int1ps cm step 0 0.5
 en int1ns cm step 0 -0.5
 rp int1ps int1p 100k
 rn int1ns int1n 100k
 vrst rst 0 pwl(0 {vdd_d} 1u {vdd_d} 1.001u 0)
-
-* device under test, loaded by the comparator input
-x1 vdd 0 int1p int1n int2 vref rst ib int2
-xload vddc 0 int2 vref 0 0 qload qbload comp
-
-* copy with its output held at vref, for the static figures
 vid id 0 0
 eph int1ph cm id 0 0.5
 enh int1nh cm id 0 -0.5
-vhold out 0 0.45
+
+* device under test
+* Each copy of int2 takes its reference from a bias block of its own, which also gives
+* vcm1. The other reference outputs return to the supply.
+xb1 vddb 0 pd vddb vddb ib cm ref1 bias
+xb2 vddb 0 pd vddb vddb ibh cmh ref2 bias
+x1 vdd 0 int1p int1n int2 vref rst ib int2
 xh vddh 0 int1ph int1nh out vref 0 ibh int2
+
+* load
+xload vddc 0 int2 vref 0 0 qload qbload comp
+vhold out 0 0.45
+
+* options
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 
 * sweep the input with the output held at vref
 echo "int2_step: sweeping the differential input"
@@ -86,6 +94,34 @@ while (k > 0) and (isnk[k] > ith)
 end
 let int2_min_v = vout[k]
 echo "int2_min_v = $&int2_min_v"
+
+* saturation margins at the ends of the swing in lock
+* In lock the loop keeps int2 within vref -0.12 V to vref +0.12 V, here 0.33 to 0.57 V.
+* Each margin is Vds minus the model's own Vdsat, the smaller of the two devices.
+alter vid dc=0
+alter vhold dc=0.33
+op
+let mird = 1000 * (@n.xh.xmmird.nsg13_lv_nmos[vds] - @n.xh.xmmird.nsg13_lv_nmos[vdss])
+let miro = 1000 * (@n.xh.xmmiro.nsg13_lv_nmos[vds] - @n.xh.xmmiro.nsg13_lv_nmos[vdss])
+let casd = 1000 * (@n.xh.xmcasd.nsg13_lv_nmos[vds] - @n.xh.xmcasd.nsg13_lv_nmos[vdss])
+let caso = 1000 * (@n.xh.xmcaso.nsg13_lv_nmos[vds] - @n.xh.xmcaso.nsg13_lv_nmos[vdss])
+echo "int2_step: margins at 0.33 V in mV: mirror $&mird and $&miro, cascode $&casd and $&caso"
+let mirror_margin_lo_mv = min(mird, miro)
+let cascode_margin_lo_mv = min(casd, caso)
+echo "mirror_margin_lo_mv = $&mirror_margin_lo_mv"
+echo "cascode_margin_lo_mv = $&cascode_margin_lo_mv"
+
+alter vhold dc=0.57
+op
+let mird = 1000 * (@n.xh.xmmird.nsg13_lv_nmos[vds] - @n.xh.xmmird.nsg13_lv_nmos[vdss])
+let miro = 1000 * (@n.xh.xmmiro.nsg13_lv_nmos[vds] - @n.xh.xmmiro.nsg13_lv_nmos[vdss])
+let casd = 1000 * (@n.xh.xmcasd.nsg13_lv_nmos[vds] - @n.xh.xmcasd.nsg13_lv_nmos[vdss])
+let caso = 1000 * (@n.xh.xmcaso.nsg13_lv_nmos[vds] - @n.xh.xmcaso.nsg13_lv_nmos[vdss])
+echo "int2_step: margins at 0.57 V in mV: mirror $&mird and $&miro, cascode $&casd and $&caso"
+let mirror_margin_hi_mv = min(mird, miro)
+let cascode_margin_hi_mv = min(casd, caso)
+echo "mirror_margin_hi_mv = $&mirror_margin_hi_mv"
+echo "cascode_margin_hi_mv = $&cascode_margin_hi_mv"
 
 * release reset, then step the input by one DAC code at 2 us
 echo "int2_step: stepping the input by one DAC code"

@@ -3,35 +3,47 @@
 .subckt int2 vdd vss int1p int1n int2 vref int_rst ib
 
 * bias diode and tails
-Mbias ib ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 m=1 $ long for matching and output resistance
-Mtailp sp ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 m=1 $ 1:1 copy, 0.21 V of Vsd left at ss_cold
-Mtailn sn ib vdd vdd sg13_lv_pmos w=4u l=8u ng=1 m=1 $ 1:1 copy, 0.21 V of Vsd left at ss_cold
+xmbias ib ib vdd vdd sg13_lv_pmos w=4u l=8u     ; long for matching and output resistance
+xmtailp sp ib vdd vdd sg13_lv_pmos w=4u l=8u    ; 1:1 copy, 90 mV or more over Vdsat
+xmtailn sn ib vdd vdd sg13_lv_pmos w=4u l=8u
 
 * degenerated input pair
-* Tie the pair's well to vdd. The body effect lifts the sources by about 80 mV at
-* ff_hot but little at ss_cold, which keeps the output reaching 0.65 V at ff_hot.
-Minp dn int1p sp vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 $ moderate inversion, 1/gm 0.5 MOhm
-Minn int2 int1n sn vdd sg13_lv_pmos w=2u l=4u ng=1 m=1 $ moderate inversion, 1/gm 0.5 MOhm
-Rdeg sp sn vss rhigh w=0.5u l=432u b=0 $ 1.28 MOhm sets gm2 0.92 uS, linear to +-300 mV
+* The wells go to vdd. The body effect lifts the sources most where the thresholds are
+* low, which keeps the output reaching 0.62 V at ff_hot and the diode side of the load
+* saturated at ss_cold.
+xminp dn int1p sp vdd sg13_lv_pmos w=2u l=2u    ; short: sources higher, gm2 set mostly by xrdeg
+xminn int2 int1n sn vdd sg13_lv_pmos w=2u l=2u
+xrdeg sp sn vss rhigh w=0.5u l=483u             ; 1.43 MOhm sets gm2 0.89 uS, linear to +-190 mV at ss_cold
+
+* cascode gate
+* The self-cascode pair puts a nearly PTAT drop on xmcx, and xmcr runs at the current
+* density of the cascodes, so the mirror drains follow that drop. They sit 20 to 43 mV
+* above the model's Vdsat at every corner, with int2 anywhere from 0.33 to 0.57 V.
+xmcb vcg ib vdd vdd sg13_lv_pmos w=0.8u l=8u    ; 50 nA
+xmcr vcg vcg vx vss sg13_lv_nmos w=0.8u l=2u    ; same current density as the cascodes
+xmcx vx vcg vss vss sg13_lv_nmos w=0.3u l=20u   ; mirror drains 0.12 to 0.14 V at 0 and 27 C, 0.17 to 0.18 V at 85 C
+
+* level shift for the mirror gate
+* The follower holds the diode-side cascode drain 0.22 V (ff_hot) to 0.37 V (ss_cold)
+* above the mirror gate. Without it that cascode and the mirror share the mirror's Vgs,
+* which is only 0.14 V at ff_hot.
+xmf vdd dn dg vss sg13_lv_nmos w=0.5u l=3u      ; narrow and long for a larger shift at ff_hot
+xms dg dg vss vss sg13_lv_nmos w=1.6u l=1u      ; 0.2 uA follower load, tracks the mirror
 
 * cascoded mirror load
-* The kit's NMOS has an Early voltage near 4 V at any length, so a plain mirror
-* leaves the integrator a DC gain of only 15. Rcasc biases the cascodes at no
-* extra current.
-Rcasc dn dg vss rhigh w=0.5u l=100u b=0 $ 0.3 MOhm, mirror drains near 0.1 V
-Mcasd dg dn xd vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ weak inversion, small Vdsat
-Mcaso int2 dn xo vss sg13_lv_nmos w=4u l=1u ng=1 m=1 $ weak inversion, small Vdsat
-Mmird xd dg vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ small gate area, mirror pole under 5 ns
-Mmiro xo dg vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 $ small gate area, mirror pole under 5 ns
+xmcasd dn vcg xd vss sg13_lv_nmos w=4u l=2u     ; weak inversion, small Vdsat
+xmcaso int2 vcg xo vss sg13_lv_nmos w=4u l=2u
+xmmird xd dg vss vss sg13_lv_nmos w=2u l=1u     ; small gate area for a fast mirror
+xmmiro xo dg vss vss sg13_lv_nmos w=2u l=1u
 
 * zero and integrating capacitor
-Rz int2 z vss rhigh w=0.5u l=265u b=0 $ R_Z2 820 kOhm
-Cint z vss cap_cmim w=31.55u l=31.55u $ C2 1.5 pF
+xrz int2 z vss rhigh w=0.5u l=265u              ; R_Z2 820 kOhm
+xcint z vss cap_cmim w=31.55u l=31.55u          ; C2 1.5 pF
 
 * reset switch to vref
-Mrstinvn rstb int_rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-Mrstinvp rstb int_rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-Mrstn int2 int_rst vref vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ carries the switch at 0.45 V
-Mrstp int2 rstb vref vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ helps above vref
+xmrstinvn rstb int_rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmrstinvp rstb int_rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmrstn int2 int_rst vref vss sg13_lv_nmos w=1u l=0.13u  ; carries the switch at 0.45 V
+xmrstp int2 rstb vref vdd sg13_lv_pmos w=1u l=0.13u     ; helps above vref
 
 .ends int2

@@ -38,6 +38,21 @@ In the testbench, int2 is fed through 100 kOhm and loaded by 820 kOhm in
 series with 1.5 pF plus 20 fF at the pin. This node is softer at high
 frequency than 1.5 pF placed directly at the pin.
 
+The same bench at crossed cases:
+
+============  ==============  ===============  ===========
+Figure        ff_hot, 1.08 V  ss_cold, 1.32 V  ff_hot, 0 C
+============  ==============  ===============  ===========
+t_dec_ns      0.88            1.10             0.60
+i_avg_ua      0.38            0.39             0.48
+i_off_na      9.0             0.04             0.85
+kick_mv       6.2             8.1              10.3
+============  ==============  ===============  ===========
+
+ss_cold at 85 C is the ss_hot corner itself and gives the same figures. The
+leakage with ``cmp_en`` low (``i_off_na``) is 9 to 11 nA with the fast
+process at 85 C and under 1 nA in every other case.
+
 Design failures
 ---------------
 
@@ -68,4 +83,4 @@ Open points
   inputs were decided wrongly there. Random offset is estimated at 7 to 9 mV
   sigma (5.7 mV from the input pair) but has not been simulated with
   mismatch. In reset the input capacitance is about 17 fF, which slows the
-  int2 node (see ``int2.rst``).
+  int2 node (see the int2 note, Open points).

@@ -6,38 +6,92 @@ Design
 
 ``int2`` is a five-transistor OTA with a PMOS input pair. It drives the zero
 resistor R_Z2 (820 kOhm rhigh) and the integrating capacitor C2 (1.5 pF
-cap_cmim) that sit inside the cell. The pair carries 0.25 uA per side from two
-1:1 copies of the ``ib`` diode, and a 1.28 MOhm rhigh between the two sources
-sets the transconductance. Because both R_Z2 and the degeneration resistor are
-rhigh, the proportional step at int2 follows their ratio and moves less over
-corners than gm2 itself. The load is an NMOS mirror with cascodes, biased by a
-0.3 MOhm rhigh in the diode branch, so it needs no extra current. While
-``int_rst`` is high a transmission gate ties int2 to vref.
+cap_cmim) that sit inside the cell. The pair (2 by 2 um, wells at vdd) carries
+0.25 uA per side from two 1:1 copies of the ``ib`` diode, and a 1.43 MOhm rhigh
+between the two sources sets gm2 to 0.89 uS at tt. Because both R_Z2 and the
+degeneration resistor are rhigh, the proportional step at int2 follows their
+ratio and moves less over corners than gm2 itself. While ``int_rst`` is high a
+transmission gate ties int2 to vref.
 
-The cell draws 0.75 uA from vdd at tt, including the 0.25 uA of the ``ib``
-diode.
+The load is an NMOS mirror (2 by 1 um) with cascodes (4 by 2 um), all in weak
+inversion. Two parts of the cell keep every one of these devices saturated:
+
+* The cascode gate ``vcg`` comes from a self-cascode pair on 50 nA. The long
+  device ``xmcx`` takes a nearly PTAT drop, and ``xmcr`` runs at the current
+  density of the cascodes, so both mirror drains follow that drop: 0.12 to
+  0.14 V at 0 and 27 C, 0.17 to 0.18 V at 85 C. The model's own Vdsat of these
+  weak-inversion devices also grows with temperature (about 4 kT/q).
+* A source follower ``xmf`` drives the mirror gate from the diode-side cascode
+  drain, with a 0.2 uA mirror copy ``xms`` as its load. It holds that drain
+  0.22 V (ff_hot) to 0.37 V (ss_cold) above the mirror gate, so the diode-side
+  cascode keeps its own Vds although the mirror's Vgs is only 0.14 V at ff_hot.
+
+The cell draws 1.02 uA from vdd at tt, including the 0.25 uA of the ``ib``
+diode. The cascode bias and the follower add 0.27 uA to the 0.75 uA of the
+earlier cell (0.82 to 1.38 uA over corners, against 0.60 to 1.04 uA).
+
+The swing that the loop uses
+----------------------------
+
+A run of the loop study that also records int2 keeps int2 within 54 to 81 mV of
+vref in lock, at all four corners and for inputs from -100 to +100 mV with the
+20 mVpp tone. With vref from the bias block (0.417 to 0.473 V) that is 0.34 to
+0.56 V. ``int2_step`` therefore holds a copy of the cell at 0.33 V and at
+0.57 V (vref -0.12 and +0.12 V) and prints Vds minus the model's Vdsat for the
+two mirror devices and the two cascodes, the smaller of each pair. During the
+wake wait and in overload int2 can go to the ends of its output range (0.15 to
+0.65 V), where the mirror and the output cascode leave saturation and only the
+output current is asked for.
 
 Results
 -------
 
-Schematic simulations of ``benches/int2_step.sp`` through ``signoff sim``:
+``benches/int2_step.sp`` drives the cell from a bias block of its own, so ``ib``
+and the input common mode (vcm1, which gm1 holds at int1) are those of the
+channel at each corner. Schematic simulations through ``signoff sim``:
 
-=================  ======  =======  ======  ======
-Figure             tt      ss_cold  ss_hot  ff_hot
-=================  ======  =======  ======  ======
-gm2_us             0.927   0.748    0.867   1.254
-step_mv            48.1    49.7     48.6    42.9
-lin_range_mv       380     458      490     312
-int2_max_v         0.71    0.745    0.69    0.64
-int2_min_v         0.135   0.14     0.18    0.155
-gout_ns            16.0    11.2     18.9    30.8
-t_settle_ns        76      86       80      61
-i_vdd_ua           0.749   0.677    0.889   0.898
-=================  ======  =======  ======  ======
+=======================  ======  =======  ======  ======
+Figure                   tt      ss_cold  ss_hot  ff_hot
+=======================  ======  =======  ======  ======
+gm2_us                   0.892   0.691    0.809   1.272
+step_mv                  48.1    48.8     47.4    44.9
+lin_range_mv             304     174      360     344
+int2_max_v               0.68    0.72     0.70    0.625
+int2_min_v               0.145   0.13     0.19    0.18
+gout_ns                  12.3    9.1      13.0    20.1
+t_settle_ns              48      58       53      30
+i_vdd_ua                 1.016   0.817    1.056   1.382
+mirror_margin_lo_mv      24      20       36      41
+cascode_margin_lo_mv     83      109      31      23
+mirror_margin_hi_mv      29      26       43      42
+cascode_margin_hi_mv     270     343      233     48
+=======================  ======  =======  ======  ======
 
 The output limits are where the output current at 100 mV of input falls 10 %
 below its value at 0.45 V. ``t_settle_ns`` is the time the jump across R_Z2
 takes to reach 90 % after the input step, with the comparator input as load.
+The margins are in mV at 0.33 V (lo) and 0.57 V (hi).
+
+The same bench at crossed cases:
+
+=======================  ===============  ===============  ===========
+Figure                   ff_hot, 1.08 V   ss_cold, 1.32 V  ff_hot, 0 C
+=======================  ===============  ===============  ===========
+gm2_us                   1.259            0.697            1.097
+step_mv                  44.3             49.3             47.2
+lin_range_mv             322              242              296
+int2_max_v               0.59             0.755            0.64
+mirror_margin_lo_mv      40               20               20
+cascode_margin_lo_mv     24               108              105
+=======================  ===============  ===============  ===========
+
+ss_cold at 85 C is the ss_hot corner itself and gives the same figures.
+
+The earlier cell in the same bench gave these margins at 0.33 V (mirror,
+cascode): -10 and 9 mV at tt, 6 and 77 mV at ss_cold, -16 and -25 mV at
+ss_hot, -45 and -80 mV at ff_hot. Its gout_ns was 16.4, 10.8, 18.3 and 32.4,
+its step 48.1, 48.5, 47.5 and 44.2 mV, its gm2 0.927, 0.732, 0.848 and
+1.292 uS, and its linear range 380, 406, 442 and 360 mV.
 
 Design failures
 ---------------
@@ -45,16 +99,42 @@ Design failures
 Low DC gain with a plain mirror
   The kit's NMOS shows an Early voltage of about 4 V at every length from 0.5
   to 20 um, so a simple mirror gave an output conductance of 60 nS and an
-  integrator DC gain of about 15. A cascoded mirror, self-biased by a resistor
-  in the diode branch, brought the output conductance to 11 to 31 nS.
+  integrator DC gain of about 15. A cascoded mirror brought the output
+  conductance to 10 to 17 nS.
+
+Cascoded mirror in triode at ff_hot
+  The first cascodes were biased by a 0.3 MOhm rhigh in the diode branch, so the
+  diode-side cascode drain sat at the mirror gate. At ff_hot the mirror's Vgs is
+  0.13 V, which had to hold both the mirror drain and that cascode: the mirror
+  sat 51 mV below its Vdsat and the diode-side cascode 77 mV below. Any load in
+  which the diode-side cascode drain is the mirror gate has this limit, so the
+  drain is now lifted by the follower, and the drains are set by the
+  self-cascode pair instead of a resistor (rhigh spreads by 25 % each way).
+
+Diode side too high at ss_cold
+  A wide follower with a series resistor lifted the diode-side node to 0.71 V at
+  ss_cold. The input device on that side then left saturation as the input
+  swung, and the linear range fell to 116 mV. A single long narrow follower
+  (0.5 by 3 um) gives a shift that spreads less over corners, and the range is
+  174 mV at ss_cold. A 2 um follower gives 192 mV but lets the follower loop
+  overshoot by 21 % instead of 11 % at ff_hot.
+
+Step spread over corners
+  The faster load raised the step at ss_cold (50.9 mV) more than at ff_hot
+  (43.5 mV, both with an ideal ``ib``), beyond the 43 to 50 mV that the loop
+  study is tuned to. Part of
+  gm2 comes from the pair's own 1/gm, which does not follow rhigh. The pair was
+  shortened from 4 to 2 um, which raises its gm, so that R_Z2 over the
+  degeneration resistor sets more of the step, and the resistor was lengthened
+  from 432 to 483 um.
 
 Output ceiling at ff_hot
   With each well tied to its source, the pair's sources sat only about 0.35 V above
   int1 at ff_hot and the output stopped at 0.57 V. Tying the wells to vdd adds
   body effect where the supply is high and the thresholds low, and little at
-  ss_cold, which restored 0.64 V at ff_hot without starving the tails at
-  ss_cold. A weak-inversion pair (10 by 2 um) had the same problem at tt and
-  was replaced by a 2 by 4 um pair.
+  ss_cold, which restored 0.64 V at ff_hot (with int1 at 0.35 V) without
+  starving the tails at ss_cold. A weak-inversion pair (10 by 2 um) had the same problem at tt and
+  was replaced by a narrower pair.
 
 Slow mirror pole
   Mirror devices of 8 by 5 um put about 0.4 pF on the mirror gate, and the
@@ -62,10 +142,13 @@ Slow mirror pole
   70 ns late. The mirror devices are now 2 by 1 um.
 
 Open points
-  The floor at ss_hot is 0.18 V against the 0.15 V aim, and the ceiling at
-  ff_hot is 0.64 V against 0.65 V. The jump settles slowly (76 ns to 90 % at
-  tt). An ideal 820 kOhm resistor in place of R_Z2 gives 25 ns, so most of the
-  delay comes from the distributed capacitance of the rhigh resistor itself,
-  and the comparator's input capacitance adds another 26 ns. The loop study
-  should use these settling times rather than the 5 to 15 ns node poles
-  assumed so far.
+  At the ends of the swing in lock the mirrors sit 20 to 43 mV and the cascodes
+  23 mV or more above the model's Vdsat. That Vdsat is near 4 kT/q here, so the
+  devices are saturated, but not by much. The linear range at ss_cold (174 mV)
+  is set by the diode-side input device, and falls with the int1 common mode.
+  The output range misses its 0.15 to 0.65 V aim: the floor is 0.19 V at
+  ss_hot and the ceiling 0.625 V at ff_hot (0.59 V at 1.08 V), with int1 at
+  vcm1 (0.33 V there). The follower loop on the diode side overshoots by 5 %
+  (ss_cold) to 11 % (ff_hot) after a step and settles within 50 ns. Most of
+  the remaining settling time comes from the distributed capacitance of the
+  rhigh R_Z2 and from the comparator's input capacitance.
