@@ -3,8 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/copdds.toml
 VVP := build/rtl/loopctl
+ARRAY := build/gds/idac_array.gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all logic channel study test unit signoff clean
+.PHONY: all logic layout channel study test unit signoff offset crossed sweep clean
 
 all: channel
 
@@ -15,19 +17,44 @@ $(VVP): rtl/loopctl.sv rtl/loopctl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ rtl/loopctl_cosim.sv rtl/loopctl.sv
 
+# draw the DAC unit array from the kit's PCells
+layout: $(ARRAY)
+
+$(ARRAY): layout/idac_array.py
+	$(KLAYOUT) -r layout/idac_array.py
+
 # whole channel at typical: settle time, decoded input and power
-channel: $(VVP)
+channel: $(VVP) $(ARRAY)
 	signoff sim $(CONFIG) channel --corner tt
+
+# channel offset at 0 mV, two mismatch samples at each corner (not part of CI)
+offset: $(VVP) $(ARRAY)
+	signoff sim benches/offset.toml offset --samples 2 --out build/signoff/offset
+
+# each block's shortest bench at the crossed corners (not part of CI)
+CROSSED := ff_hot_low,ff_cold,ss_cold_fastrc,ff_hot_slowrc
+crossed: $(VVP) $(ARRAY)
+	for bench in bias_start gm1_loops int2_step comp_speed dac_units; do \
+	  signoff sim benches/crossed_corners.toml $$bench --corner $(CROSSED) --samples 2 \
+	    --out build/signoff/crossed_$$bench || exit 1; \
+	done
+
+# longer channel sweep at typical: more inputs and more mismatch samples (not part of CI)
+sweep: $(VVP) $(ARRAY)
+	signoff sim $(CONFIG) channel --corner tt --at vin=-0.1,-0.05,0.05,0.1 --samples 0 \
+	  --out build/signoff/sweep_inputs
+	signoff sim benches/offset.toml offset --corner tt --samples 6 --out build/signoff/sweep_offset
 
 study:
 	$(PYTHON) model/loop_study.py
 
-test: unit signoff
+test: unit layout signoff
 
 unit: $(VVP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP)
+signoff: $(VVP) $(ARRAY)
+	signoff run signoff/idac_array.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -1,25 +1,43 @@
-copdds channel wake-up and conversion at 40 mV
+copdds channel wake-up and conversion
 
+* input, overridden by the rows that run the channel elsewhere
+.param vin = 0.040
+
+* supplies, stimulus and device under test
 .include channel_drive.spice
 
 * power-down released at 1 us
-vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 
-* Run the loop at reltol 1e-3, which is 40 % faster than 1e-4. A 16 us run at
-* tt gave the same mean code within 0.02 of a code and the same power.
-.options method=gear reltol=1e-3
+* options
+* Keep reltol at 1e-4. At 1e-3 the run stopped with "Timestep too small" at a
+* clock edge in three of five runs away from 40 mV; the channel note has the runs.
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
+save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids]
 tran 5n 46u
+
+* code waveform for the settle measure
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / v(vdd_d)
 set wr_singlescale
 set wr_vecnames
 wrdata code.txt code
+
+* analog power and the first integrator's common mode, over the last 20 us
 meas tran i_vdd avg i(vdd) from=26u to=46u
 meas tran v_vdd avg v(vdd) from=26u to=46u
 let p_analog_uw = -i_vdd * v_vdd * 1e6
+let cm_error = (v(xdut.int1p) + v(xdut.int1n)) / 2 - v(xdut.vcm1)
+meas tran cm_err avg cm_error from=26u to=46u
+meas tran i_cm_reg avg @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids] from=26u to=46u
+let int1_cm_err_mv = cm_err * 1e3
+let cm_reg_ua = abs(i_cm_reg) * 1e6
 echo "p_analog_uw = $&p_analog_uw"
+echo "int1_cm_err_mv = $&int1_cm_err_mv"
+echo "cm_reg_ua = $&cm_reg_ua"
 rusage
 .endc
 .end

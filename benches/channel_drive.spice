@@ -4,13 +4,17 @@
 .include ../cells/channel.spice
 
 * supplies
-vdd vdd 0 {vdd}
-vdd_d vdd_d 0 {vdd_d}
+* Ramp both supplies from zero, so the operating point is the unpowered one.
+* ngspice finds no operating point of the powered channel at every corner and
+* mismatch sample, and its transient fallback failed at ss_cold.
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+vdd_d vdd_d 0 pwl(0 0 0.2u {vdd_d})
 
-* electrode: 40 mV offset on 0.30 V through 10 kOhm each
-vinp ep 0 {0.30 + 0.040}
+* electrode: vin on 0.30 V through 10 kOhm each, with the channel's own noise
+vinp ep 0 {0.30 + vin}
+.include electrode_noise.spice
 vinn en 0 0.30
-rsp ep inp 10k
+rsp inp_noisy inp 10k
 rsn en inn 10k
 
 * 10.24 MHz clock and power-on reset

@@ -1,5 +1,6 @@
 copdds channel current in power-down
 
+.param vin = 0.040
 .include channel_drive.spice
 
 * power-down held high

@@ -1,5 +1,7 @@
 * copdds channel
 
+.include idac.spice
+
 .subckt channel vdd vdd_d vss inp inn clk rst_n pd code0 code1 code2 code3 code4 captured ovr
 
 * analog blocks

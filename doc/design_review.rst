@@ -204,3 +204,117 @@ Cases from a second review of the plan
      - No run puts mismatch into the channel, so a dead chopper passes.
      - C6 with the limit of D2.
      - Pending (offset bench).
+
+Review of the first landing
+---------------------------
+
+A review read every cell and bench of the first landing, reran the noise
+bench at ss_cold and ff_hot with the operating point of every device, and ran
+the channel deck at four cases outside the configuration. Figures below are
+from the schematic (the DAC unit array from its extracted layout), each from
+the bench named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - blocking
+     - Three of four channel runs away from the tuned case stopped with
+       "Timestep too small": +95 mV at ff_hot (17.5 us), 0 mV at tt with
+       mismatch sample 1 (29.8 us) and a third case.
+     - See the channel note: every stop fell on the Newton step in which the
+       clock crossed half of vdd_d, with no floating node, and none came at
+       reltol 1e-4. The channel deck runs at reltol 1e-4.
+     - Every channel run of the configuration (rows convert, wake_settle,
+       offset, wake_pos_*, wake_neg_*) at every corner; the repeated cases
+       are listed in the channel note.
+   * - F2
+     - serious
+     - int2's cascoded mirror in triode at ff_hot: mirror margin -45 mV,
+       cascode -80 mV, output conductance 32 nS.
+     - Cascode gate from a self-cascode pair on 50 nA, mirror gate driven by
+       a source follower, pair 2/2 um, degeneration 483 um. Margins 20 to
+       43 mV (mirror) and 23 mV or more (cascode) at 0.33 and 0.57 V.
+     - ``int2_step`` at four corners (``*_margin_mv``, step 44.9 to 48.8 mV,
+       gm2 0.69 to 1.27 uS).
+   * - F3
+     - serious
+     - gm1's common-mode loop sat near the end of a 0.8 uA range, and with
+       the real DAC in place of ideal sources its margin was 48 degrees.
+     - The regulated sources carry the whole common-mode current (0.67 to
+       1.22 uA), short CMFB mirrors, 40 fF feed-forward capacitors, and the
+       shared mirror resistor resized. Margin 94 to 100 degrees, range 0.42
+       to 0.71 uA each way.
+     - ``gm1_loops`` with the real bias and DAC at the 40 mV code
+       (``cm_pm_deg``, ``cm_range_*``, ``int1_cm_err_mv``); the channel
+       bench prints ``int1_cm_err_mv`` and ``cm_reg_ua``.
+   * - F4
+     - serious
+     - The follower margin was taken with Y shorted to ground by 1 F, on one
+       side at zero input.
+     - Tian's probe on the line from Y to M2's gate, real bias and DAC, at
+       0 and +-110 mV on both sides. Worst margin 69.9 degrees (ss_cold).
+     - ``gm1_loops`` (``fvf_pm_deg`` and six named cases).
+   * - F5
+     - serious
+     - M2's drain sat 43 mV above int1 at ss_cold and 27 mV below at ff_hot,
+       so M3 copied M2 at -2.0 to +0.9 %.
+     - The cascode gate comes from a replica diode whose source sits on
+       vcm1, with the cascode drawn in fingers of the replica's width. M2's
+       drain is now within 4 mV of int1 at every corner.
+     - ``gm1_loops`` (``m2_drain_cm_*_mv``), ``gm1_gain``
+       (``m2_drain_int1_mv``).
+   * - F6
+     - serious
+     - The DAC master's cascodes were in triode at ff_hot (Vds 90 mV against
+       Vdsat 156 mV).
+     - An NMOS follower from the master gate sets the cascode gate, so it
+       tracks the sources' Vsg; cascodes 8/1 um. Margin 71 to 144 mV.
+     - ``dac_units`` at every corner (``casc_margin_mv``, ``unit_ratio``
+       0.9967 to 0.9993).
+   * - F7
+     - serious
+     - The chopper phases overlapped on one edge and all opened on the other.
+     - Non-overlapping phases from a cross-coupled NOR pair on vdd_d: break
+       before make at the input, make before break at the output, where the
+       M3 and common-mode currents need a path. Gap 104 to 245 ps, overlap
+       118 to 262 ps on both edges.
+     - ``gm1_chop`` (``in_gap_*_ps``, ``out_overlap_*_ps``,
+       ``chop_loss_pct`` 4.2 to 6.7 %); the offset rows.
+   * - F8
+     - serious
+     - A DAC unit's cascode drain floated for one inverter delay when sel
+       fell (155 mV rise at tt).
+     - A cross-coupled NOR pair for each unit keeps one switch on until the
+       other has turned on. The rise is 6.5 to 24 mV.
+     - ``dac_units`` (``x_float_mv``) at every corner.
+   * - F9
+     - serious
+     - The noise estimate left out int2 and the comparator, and counted the
+       CMFB amplifier and gm1's bias legs as chopped.
+     - Every gm1 device is classed by where it sits; int2 is referred
+       through the gain to int1 and the comparator through both integrators
+       (a bound of 2 mVrms a decision, which .noise cannot give). 7.21 to
+       8.38 uVrms, of which int2 is 0.5 to 1.2 uVrms.
+     - ``noise`` at four corners; ``tests/test_noise_classes.py`` checks
+       that every gm1 device is in exactly one class.
+   * - F10
+     - minor
+     - Comments and notes that no longer held (xsoa's drop, xncb's level,
+       the bias note's mirror length, I1 and R1 in the notes).
+     - Restated from the runs at the corners.
+     - ``gm1_chop``, ``gm1_gain``, ``bias_start``, ``int2_step``,
+       ``comp_speed`` at four corners.
+   * - F11
+     - minor
+     - Two netlist conventions and several bench layouts.
+     - Every cell uses x-instances with ``;`` comments and no default
+       parameters; every bench follows one skeleton.
+     - ``comp_speed`` and ``int2_step`` gave the same figures at tt before
+       and after the conversion alone.
