@@ -21,7 +21,9 @@ save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[i
 tran 5n 46u
 
 * code waveform for the settle measure
-let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / v(vdd_d)
+* Scale by the settled logic supply: the outputs sit at their full level while
+* vdd_d still ramps from zero.
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)) / vecmax(v(vdd_d))
 set wr_singlescale
 set wr_vecnames
 wrdata code.txt code
