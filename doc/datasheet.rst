@@ -4,13 +4,14 @@ copdds datasheet
 copdds converts one electrode of a neural probe with a DC-coupled
 delta-delta-sigma loop. The feedback code c (0 to 31) follows the electrode
 voltage at one step per 10.24 MHz cycle, and the decoded input is
-(mean code − 15.5) × 10.0 mV. Every figure here comes from the schematic
-(kit devices, estimated wire loads, no layout). The channel, noise,
-power-down, bias and loop figures are from one whole ``signoff run`` on a clean
-clone; the block figures that no row judges (gm1 transconductance and current,
-int2, comp, vcm1, vref) are from ``signoff sim`` of their benches, one corner at
-a time. Nothing here is from an extracted layout or from the
-model, which are not built yet.
+(mean code − 15.5) × 10.0 mV. Every figure here comes from a simulation of
+the schematic (kit devices, estimated wire loads) in which the DAC unit array
+is the netlist extracted from its layout. The channel, wake, noise,
+power-down, bias, loop and DAC figures are from one whole ``make test`` on a
+clean clone (``signoff run`` of both configurations); the block figures that
+no row judges (gm1 transconductance, int2, comp) are from ``signoff sim`` of
+their benches, one corner at a time, and the offset figures from
+``make offset``. Nothing here is from the model, which is not built yet.
 
 Corners
 -------
@@ -63,38 +64,83 @@ tt, where the chopper costs 4.9 % of its charge (``gm1_chop``).
 Channel
 -------
 
-Bench ``channel``: power-down released at 1 us, 40 mV through 10 kOhm, 46 us.
+Bench ``channel``: both supplies ramp from zero in 0.2 us, power-down is
+released at 1 us, 40 mV through 10 kOhm with the channel's own input noise,
+46 us.
 
-========================================  =====  =======  ======  ======
-Figure                                    tt     ss_cold  ss_hot  ff_hot
-========================================  =====  =======  ======  ======
-Decoded input (mV)                        40.0   44.9     33.1    31.8
-Mean code over the last 256 cycles        19.50  19.99    18.81   18.68
-Settling after pd release (us)            8.6    9.3      8.8     7.3
-Analog supply power (uW)                  45.5   32.4     42.8    69.2
-========================================  =====  =======  ======  ======
+========================================  ======  =======  ======  ======
+Figure                                    tt      ss_cold  ss_hot  ff_hot
+========================================  ======  =======  ======  ======
+Decoded input (mV)                        no figure (see below)
+Mean code over the last 256 cycles        no figure (see below)
+Settling after pd release (us)            no figure (see below)
+Analog supply power (uW)                  45.9    32.9     43.3    69.7
+int1 common mode less vcm1 (mV)           -1.3    -3.3     -2.5    2.3
+Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
+========================================  ======  =======  ======  ======
+
+The channel runs of this landing's sign-off reached their ends at every
+corner, but the deck divided the code by the logic supply, which ramps from
+zero, so no code waveform was written and ``signoff`` voided the runs. The
+power and common-mode figures above were printed by those runs and are not
+judged. The deck now scales the code by the settled supply; the decoded input
+and settling come with the next sign-off run.
 
 Settling is the time from pd release until the code, averaged over one chopper
 period (16 cycles), stays within one step of the mean of the last 256 cycles.
 The loop logic holds the integrators in reset for 64 cycles (6.25 us) after pd
-falls, so the loop itself settles in about 2.3 us.
+falls.
+
+Wake at the ends of the span
+----------------------------
+
+Bench ``wake`` runs the channel deck at +100 mV at ss_cold and at -100 mV at
+ff_hot. These signs wake slowest at those corners in the loop study (40 and 52
+cycles after the wait, against 36 and 39 for the other signs), so the other
+signs are not run. Because the step follows absolute temperature, an input
+vin decodes as vin × 300.15 K / T. The rows accept that value within 10 %,
+which covers the spread of the resistor ratio and of the chopping loss: 98.9
+to 120.9 mV for +100 mV at 0 C, and -92.2 to -75.4 mV for -100 mV at 85 C.
+
+========================  ========  =============  ============  ==============
+Run                       Corner    Settling (us)  Decoded (mV)  Band (mV)
+========================  ========  =============  ============  ==============
++100 mV                   ss_cold   no figure      no figure     98.9 to 120.9
+-100 mV                   ff_hot    no figure      no figure     -92.2 to -75.4
+========================  ========  =============  ============  ==============
+
+Both wake runs reached their ends (46 us); their figures were lost in the
+same way as the channel's.
+
+Offset
+------
+
+The offset rows run the channel at 0 mV with the kit's fixed-seed mismatch,
+two samples at each corner, outside CI (``make offset``, ``doc/offset.rst``).
+
+The eight runs take about 70 CPU-minutes each; they were started in this
+landing but did not finish before it closed, so no offset figure is given
+yet.
 
 Noise and power-down
 --------------------
 
 The noise is an estimate from ``.noise`` at the conversion point (bench
-``noise``): int_rst high, DAC at code 20, bias included. The part from devices
-inside the choppers is integrated from 640.3 to 650 kHz and the rest from
-300 Hz to 10 kHz.
+``noise``): int_rst high, DAC at code 20, bias included. Devices between the
+choppers are integrated from 640.3 to 650 kHz and the rest from 300 Hz to
+10 kHz; int2 is referred through the gain to int1, and the comparator through
+both integrators with an assumed 2 mVrms a decision.
 
 ========================================  =====  =======  ======  ======
 Figure                                    tt     ss_cold  ss_hot  ff_hot
 ========================================  =====  =======  ======  ======
-Input noise, total (uVrms)                7.03   6.97     8.18    7.51
-Chopped part (uVrms)                      5.66   5.64     6.56    5.98
-Unchopped part (uVrms)                    4.17   4.10     4.88    4.54
-Power-down current, vdd (uA)              0.012  0.001    0.043   0.279
-Power-down current, vdd_d (uA)            0.002  0.001    0.002   0.110
+Input noise, total (uVrms)                7.21   7.21     8.38    7.67
+Between the choppers (uVrms)              5.70   5.67     6.61    6.03
+Outside the choppers (uVrms)              4.33   4.27     5.00    4.71
+int2 (uVrms)                              0.83   1.24     1.22    0.53
+Comparator (uVrms)                        0.04   0.07     0.06    0.02
+Power-down current, vdd (uA)              0.013  0.005    0.034   0.239
+Power-down current, vdd_d (uA)            0.003  0.000    0.002   0.115
 ========================================  =====  =======  ======  ======
 
 Blocks
@@ -108,18 +154,49 @@ bias: start-up after supply ramp (us)     0      0        0       0
 bias: vcm1 (V)                            0.324  0.327    0.368   0.330
 bias: vref (V)                            0.417  0.420    0.473   0.425
 bias: supply current (uA)                 7.30   5.86     7.68    10.03
-gm1: follower loop phase margin (deg)     79.9   76.3     81.4    85.4
-gm1: common-mode loop phase margin (deg)  66.2   64.5     68.6    67.8
-gm1: static transconductance (uS)         70.1   63.3     62.2    77.3
-gm1: supply current (uA)                  20.5   20.3     20.4    20.6
-int2: gm2 (uS)                            0.927  0.748    0.867   1.254
-int2: proportional step per code (mV)     48.1   49.7     48.6    42.9
-int2: output range (V)                    0.14   0.14     0.18    0.16
-                                          to     to       to      to
-                                          0.71   0.75     0.69    0.64
+gm1: follower loop phase margin (deg)     72.1   69.9     74.2    75.4
+gm1: common-mode loop phase margin (deg)  98.1   98.2     99.6    94.3
+gm1: common-mode range, source/sink (uA)  0.62    0.51    0.52    0.69
+                                          /0.54   /0.42   /0.45   /0.71
+gm1: M2 drain less int1 (mV)              1.9    3.5      1.1     -0.8
+gm1: chopped transconductance (uS)        66.8   61.6     59.0    71.0
+gm1: chopping loss (%)                    4.92   4.18     5.99    6.66
+int2: gm2 (uS)                            0.892  0.691    0.809   1.272
+int2: proportional step per code (mV)     48.1   48.8     47.4    44.9
 comp: decision time at 1 mV (ns)          0.98   2.00     1.78    0.64
-comp: average current at 10.24 MHz (uA)   0.37   0.28     0.30    0.57
 ========================================  =====  =======  ======  ======
 
-The int2 output range misses its 0.15 to 0.65 V aim at ss_hot (floor 0.18 V)
-and ff_hot (ceiling 0.64 V); the loop stays well inside it at 40 mV.
+The follower margin is the worst of six cases (both sides, at 0 and +-110 mV)
+from a loop-break probe on the line from Y to M2's gate, and the common-mode
+margin is taken with the real DAC and bias at the 40 mV code. The gm1, int2
+and comp figures that no row judges are from ``signoff sim`` of ``gm1_chop``,
+``int2_step`` and ``comp_speed``.
+
+DAC
+---
+
+The DAC has 31 cascoded PMOS unit sources of 2.1/17 um and a master of six
+such units, drawn as the cell ``idac_array`` from the kit's PCells, and a
+schematic cell ``idac_steer`` with the cascodes, their bias, the gate line
+and the make-before-break steering. The array is 98.0 by 77.9 um (7634 um2)
+and holds the 37 sources in a common-centroid letter map of 5 rows by 15,
+with a ring of dummies and the master placed point-symmetric about the
+centre. It is clean in DRC and matches its schematic in LVS
+(``signoff run signoff/idac_array.toml``, SIGNOFF PASS).
+
+========================================  =========================================
+Figure                                    Value
+========================================  =========================================
+Unit mismatch, ss_cold, extracted array   0.37 % (mean of 10 samples, limit 1.0 %)
+Unit current, ss_cold                     268 nA
+Unit-to-master ratio                      0.9967 to 1.0013 over corners and samples
+Master cascode Vds less Vdsat             71 to 145 mV over corners
+Rise of a unit's cascode drain at a       6 to 24 mV
+sel edge
+========================================  =========================================
+
+.. image:: plots/idac_array.png
+   :alt: Layout of the DAC unit array
+
+The layout plot is made by ``doc/plots/plot_idac_array.py`` from the GDS that
+``make layout`` writes.

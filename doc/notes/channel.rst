@@ -2,37 +2,78 @@ Channel deck
 ============
 
 The ``channel`` bench runs the whole channel with the loop logic in Icarus
-through d_cosim: power-down released at 1 us, then wake, tracking and
-capture, 46 us in all. The electrode is a DC source on 0.30 V through
-10 kOhm on each side, with the channel's own input noise added as a seeded
-piecewise-linear source (``benches/electrode_noise.spice``, written by
-``benches/gen_electrode_noise.py``). The same deck runs the offset rows at
-0 mV with mismatch and the wake rows at +100 and -100 mV, which set the
-input through the parameter ``vin``.
+through d_cosim: both supplies ramp from zero in 0.2 us, power-down is
+released at 1 us, then come the wake wait, tracking and capture, 46 us in all.
+The electrode is a DC source on 0.30 V through 10 kOhm on each side, with the
+channel's own input noise added as a seeded piecewise-linear source
+(``benches/electrode_noise.spice``, written by
+``benches/gen_electrode_noise.py``: held samples of 0.16 mV rms, one a clock
+period, which is 7.0 uVrms over 300 Hz to 10 kHz, the tt figure of the noise
+bench). The noise keeps a noiseless loop from sitting in a pattern locked to
+the chopper period, which would bias the 256-cycle mean.
+
+The same deck runs the wake rows at +100 and -100 mV (bench ``wake``) and the
+offset rows at 0 mV with mismatch (bench ``offset`` in
+``benches/offset.toml``); the rows set the input through the parameter
+``vin``.
 
 Design failures
 ---------------
 
 Runs stopped at clock edges
-   At reltol 1e-3 three of five runs away from the 40 mV case stopped with
-   "Timestep too small" (cause unrecorded, time step 6.25e-21 s, which is the
-   minimum step divided by 8 after repeated Newton failures):
+   At reltol 1e-3 the deck stopped with "Timestep too small" (cause
+   unrecorded) in these runs, all outside the 40 mV case it was tuned on:
 
-   ================================  ===========  ===============================
-   Run                               Stopped at   Where in the clock period
-   ================================  ===========  ===============================
-   +95 mV at ff_hot                  17.482 us    0.5 ns, clk rising through 0.66 V
-   0 mV at tt, mismatch sample 1     29.835 us    49.1 ns, clk falling
-   0 mV at tt, mismatch sample 2     32.570 us    49.3 ns, clk falling
-   ================================  ===========  ===============================
+   ============================================  ==========  ==================
+   Run                                           Stopped at  Clock phase
+   ============================================  ==========  ==================
+   First landing, +95 mV at ff_hot               17.482 us   0.5 ns, rising
+   First landing, 0 mV at tt, mismatch sample 1  29.835 us   49.1 ns, falling
+   First landing, same, logic clocked from a     32.570 us   49.3 ns, falling
+   digital source instead of the clk node
+   First landing, +95 mV, rshunt = 1e12          38.137 us   49.4 ns, falling
+   New cells with the old DAC steering, 40 mV    7.862 us    49.3 ns, falling
+   ============================================  ==========  ==================
 
-   Every stop fell on the step in which the clock crossed half of vdd_d, where
-   the loop logic takes its clock edge. Saving every node up to the stop
-   showed no node outside the rails, no output of the logic in transition and
-   no floating node that moved: the analog state was quiet apart from the
-   comparator's clock gate. The stops did not move with ``itl4 = 50`` and came
-   later with ``rshunt = 1e12``, so they are not a floating node but Newton
-   iterations that no longer converge from a loosely converged point. At
-   reltol 1e-4, which the kit's MOS models need at sharp edges, every run of
-   this deck reached its end (list below). The deck costs about 1.5 times the
-   CPU time of reltol 1e-3.
+   The time step at the stop was 6.25e-21 s, the minimum step (5e-20 s at a
+   5 ns maximum step) divided by 8, so the Newton iterations failed at every
+   step size down to the minimum. Every stop fell on the step in which the
+   clock crossed half of vdd_d. Saving every node up to the stop showed no
+   node outside the rails, no logic output in transition and no floating node
+   that moved; only the clock, the comparator's clock gate and the stack
+   nodes of its output latch were moving. The stop did not move with
+   ``itl4 = 50``, it repeated exactly in a second run, and it moved elsewhere
+   with any change of the circuit (a slower clock edge at the comparator, a
+   different gmin), so it is no floating node but Newton iterations that stop
+   converging after a loosely converged point at a sharp edge of the kit's
+   MOS models. Neither the simulator's nor the models' source is on this
+   machine, so the device is not named. At reltol 1e-4 none of these runs
+   stopped: +95 mV at ff_hot with the first landing's cells ran its whole
+   46 us, 8 and 16 us runs of the new cells (with either DAC steering) ran to
+   their ends, and in the sign-off of commit e2f01f7 the channel at all four
+   corners and the wake runs at +100 mV (ss_cold) and -100 mV (ff_hot) ran
+   their whole 46 us. The deck now runs at reltol 1e-4, which costs about 1.5
+   times the CPU time of 1e-3.
+
+Operating point at ss_cold
+   With mismatch sample 1 at ss_cold the operating point failed in every
+   method ngspice has, and its transient fallback stopped at the initial time
+   point. Both supplies now ramp from zero, so the operating point is the
+   unpowered circuit, which converges at once; the channel then powers up
+   with pd high, as it does on a chip.
+
+Code divided by a ramping supply
+   With the supplies ramped from zero, the deck's code vector, the sum of the
+   logic outputs divided by v(vdd_d), divided by zero at time zero, so the
+   sign-off of commit e2f01f7 found no code waveform in any of its six
+   channel runs and voided them. The code is now divided by the settled
+   supply (``vecmax(v(vdd_d))``); a 3 us run at tt wrote codes 0 and 16 at
+   every clock edge, as the logic's reset sets them.
+
+CPU time
+   One run of this deck takes about 70 CPU-minutes at reltol 1e-4 (4063 to 4244 s in the sign-off), against
+   10 minutes for the first landing at reltol 1e-3. The cells hold 630 MOS
+   devices against 410, and the make-before-break steering of the DAC, whose
+   cross-coupled NOR pairs regenerate at every unit edge, costs 1.6 times the
+   time of each step: a 16 us run took 1120 s with it and 681 s with the old
+   two-inverter steering (both at reltol 1e-4, same other cells).

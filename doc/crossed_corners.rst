@@ -1,0 +1,53 @@
+Crossed corners
+===============
+
+The four sign-off corners pair slow devices with worst-case passives and fast
+devices with best-case passives. The specification's ranges allow other
+crossings too, and ``make crossed`` runs each block's shortest bench at four
+of them, outside CI, through ``benches/crossed_corners.toml``:
+
+==============  =======  ======  =====  =================
+Corner          Process  Supply  Temp   R, C, HBT
+==============  =======  ======  =====  =================
+ff_hot_low      ff       1.08 V  85 C   best case
+ff_cold         ff       1.32 V  0 C    best case
+ss_cold_fastrc  ss       1.08 V  0 C    best case
+ff_hot_slowrc   ff       1.32 V  85 C   worst case
+==============  =======  ======  =====  =================
+
+Slow and cold at low supply is the sign-off corner ss_cold. Every figure
+below is from the schematic, one ``signoff sim`` run of the named bench at
+each corner.
+
+Results
+-------
+
+================================  ==========  =======  ==============  =============
+Figure                            ff_hot_low  ff_cold  ss_cold_fastrc  ff_hot_slowrc
+================================  ==========  =======  ==============  =============
+bias: start-up after pd (us)      1.06        2.08     1.71            0.95
+bias: start-up after ramp (us)    0           0        0               0
+bias: vcm1 (V)                    0.321       0.288    0.277           0.381
+bias: vref (V)                    0.413       0.371    0.357           0.490
+gm1: follower margin (deg)        75.8        71.2     71.1            74.2
+gm1: common-mode margin (deg)     97.7        95.1     97.7            96.9
+int2: gm2 (uS)                    1.26        1.10     1.05            0.82
+int2: step per code (mV)          44.3        47.2     45.7            48.3
+int2: linear input range (mV)     322         296      74              436
+int2: output range (V)            0.18-0.59   0.13-0.64  0.14-0.69     0.18-0.66
+int2: smallest saturation margin  24          20       28              28
+(mV)
+comp: decision time (ns)          0.98        0.60     2.00            0.64
+================================  ==========  =======  ==============  =============
+
+Every bias, gm1 and comp figure holds the sign-off limits where one applies
+(start-up at most 5 us, margins at least 60 degrees). One crossing misses an
+aim of the plan: at slow devices with best-case resistors and 0 C, int2's
+linear input range falls to 74 mV against at least 150 mV, because the
+degeneration resistor (rhigh) is at its low end while the slow pair needs
+more overdrive. The step per code, which sets the loop, holds at 45.7 mV,
+so the loop keeps its gain near lock; the narrower range only compresses the
+proportional path during a wake into a large input. This case is listed in
+the pending list. The DAC's ``dac_units`` at these corners was started and
+stopped unfinished to free the machine for the channel runs, so no DAC figure
+is given here.
