@@ -10,8 +10,8 @@ copdds channel wake-up and conversion
 vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 
 * options
-* Keep reltol at 1e-4. At 1e-3 the run stopped with "Timestep too small" at a
-* clock edge in three of five runs away from 40 mV; the channel note has the runs.
+* Keep reltol at 1e-4. At 1e-3 runs stopped with "Timestep too small" at clock
+* edges, at 0, +95 and 40 mV; the channel note lists them.
 .options method=gear reltol=1e-4
 
 .control
