@@ -119,8 +119,8 @@ The offset rows run the channel at 0 mV with the kit's fixed-seed mismatch,
 two samples at each corner, outside CI (``make offset``, ``doc/offset.rst``).
 
 The eight runs take about 70 CPU-minutes each; they were started in this
-landing but did not finish before it closed, so no offset figure is given
-yet.
+landing at low priority beside the sign-off and stopped at their 100-minute
+limit, so no offset figure is given yet.
 
 Noise and power-down
 --------------------

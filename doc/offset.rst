@@ -20,6 +20,8 @@ Runs
 
 The eight runs were started in this landing, six with the supplies applied at
 time zero and the two at ss_cold again with the supplies ramped from zero,
-after the operating point of ss_cold sample 1 failed (channel note). They ran
-at low priority beside the sign-off and did not finish before the landing
-closed, so no offset figure is given yet. ``make offset`` repeats them.
+after the operating point of ss_cold sample 1 failed with the supplies
+applied at once (channel note). They ran at low priority beside the
+sign-off, got too little of the machine and stopped at the bench's limit of
+100 minutes of wall time, so no offset figure is given yet. ``make offset``
+repeats them; alone on 8 cores each run takes about 70 minutes.
