@@ -38,6 +38,10 @@ int2: output range (V)            0.18-0.59   0.13-0.64  0.14-0.69     0.18-0.66
 int2: smallest saturation margin  24          20       28              28
 (mV)
 comp: decision time (ns)          0.98        0.60     2.00            0.64
+DAC: unit mismatch (%)            0.24/0.21   0.30/0.25  0.31/0.26     0.26/0.22
+DAC: master cascode margin (mV)   91          85       132             62
+DAC: unit-to-master ratio         0.996       0.998    0.999           0.997
+DAC: rise of x at a sel edge (mV) 20 to 23    14 to 17   10            22
 ================================  ==========  =======  ==============  =============
 
 Every bias, gm1 and comp figure holds the sign-off limits where one applies
@@ -48,6 +52,7 @@ degeneration resistor (rhigh) is at its low end while the slow pair needs
 more overdrive. The step per code, which sets the loop, holds at 45.7 mV,
 so the loop keeps its gain near lock; the narrower range only compresses the
 proportional path during a wake into a large input. This case is listed in
-the pending list. The DAC's ``dac_units`` at these corners was started and
-stopped unfinished to free the machine for the channel runs, so no DAC figure
-is given here.
+the pending list. The DAC figures are from ``dac_units`` with two mismatch samples at each
+crossing (both samples given for the mismatch), on the extracted array; the
+smallest master cascode margin, 62 mV, is at fast devices with worst-case
+resistors.
