@@ -28,7 +28,7 @@ def main():
     target = sys.argv[1] if len(sys.argv) > 1 else "benches/electrode_noise.spice"
     sigma, values = samples()
 
-    # hold each value for one clock period, stepping 1 ns after the rising edge
+    # hold each value for one clock period, ramping to the next during the clock's 1 ns rising edge
     points = ["0 0"]
     for k, value in enumerate(values):
         start = k * PERIOD + EDGE
