@@ -27,9 +27,10 @@ $(ARRAY): layout/idac_array.py
 channel: $(VVP) $(ARRAY)
 	signoff sim $(CONFIG) channel --corner tt
 
-# channel offset at 0 mV, two mismatch samples at each corner (not part of CI)
+# channel offset at 0 mV, two mismatch samples at each corner (its rows are in the sign-off)
+OFFSET_CORNERS := tt,ss_cold,ss_hot,ff_hot
 offset: $(VVP) $(ARRAY)
-	signoff sim benches/offset.toml offset --samples 2 --out build/signoff/offset
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 2 --out build/signoff/offset
 
 # each block's shortest bench at the crossed corners (not part of CI)
 CROSSED := ff_hot_low,ff_cold,ss_cold_fastrc,ff_hot_slowrc
@@ -43,7 +44,7 @@ crossed: $(VVP) $(ARRAY)
 sweep: $(VVP) $(ARRAY)
 	signoff sim $(CONFIG) channel --corner tt --at vin=-0.1,-0.05,0.05,0.1 --samples 0 \
 	  --out build/signoff/sweep_inputs
-	signoff sim benches/offset.toml offset --corner tt --samples 6 --out build/signoff/sweep_offset
+	signoff sim $(CONFIG) offset --corner tt --samples 6 --out build/signoff/sweep_offset
 
 study:
 	$(PYTHON) model/loop_study.py

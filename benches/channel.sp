@@ -1,7 +1,10 @@
 copdds channel wake-up and conversion
 
-* input, overridden by the rows that run the channel elsewhere
+* input and run length, overridden by the rows that run the channel elsewhere
+* The offset rows stop at 38 us: 160 cycles after the gate line's filter has settled.
 .param vin = 0.040
+.param tstop = 46u
+.csparam tstop = {tstop}
 
 * supplies, stimulus and device under test
 .include channel_drive.spice
@@ -18,7 +21,7 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
 save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids]
-tran 5n 46u
+tran 5n $&tstop
 
 * code waveform for the settle measure
 * Scale by the settled logic supply: the outputs sit at their full level while
@@ -28,13 +31,14 @@ set wr_singlescale
 set wr_vecnames
 wrdata code.txt code
 
-* analog power and the first integrator's common mode, over the last 20 us
-meas tran i_vdd avg i(vdd) from=26u to=46u
-meas tran v_vdd avg v(vdd) from=26u to=46u
+* analog power and the first integrator's common mode, over the last 12 us
+let tfrom = tstop - 12u
+meas tran i_vdd avg i(vdd) from=$&tfrom to=$&tstop
+meas tran v_vdd avg v(vdd) from=$&tfrom to=$&tstop
 let p_analog_uw = -i_vdd * v_vdd * 1e6
 let cm_error = (v(xdut.int1p) + v(xdut.int1n)) / 2 - v(xdut.vcm1)
-meas tran cm_err avg cm_error from=26u to=46u
-meas tran i_cm_reg avg @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids] from=26u to=46u
+meas tran cm_err avg cm_error from=$&tfrom to=$&tstop
+meas tran i_cm_reg avg @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids] from=$&tfrom to=$&tstop
 let int1_cm_err_mv = cm_err * 1e3
 let cm_reg_ua = abs(i_cm_reg) * 1e6
 echo "p_analog_uw = $&p_analog_uw"

@@ -25,11 +25,11 @@ def sample_codes(times, values, first_edge=0.0):
     return edges, np.round(codes)
 
 
-def settle_time(edges, codes, release):
+def settle_time(edges, codes, release, final_cycles=FINAL_CYCLES):
     """Time from release until the 16-cycle mean stays within one step of the final mean."""
-    if codes.size < FINAL_CYCLES + WINDOW:
-        raise ValueError(f"{codes.size} cycles, fewer than {FINAL_CYCLES + WINDOW}")
-    final = codes[-FINAL_CYCLES:].mean()
+    if codes.size < final_cycles + WINDOW:
+        raise ValueError(f"{codes.size} cycles, fewer than {final_cycles + WINDOW}")
+    final = codes[-final_cycles:].mean()
     average = np.convolve(codes, np.ones(WINDOW) / WINDOW, mode="valid")
     ends = edges[WINDOW - 1:]
     outside = np.nonzero(np.abs(average - final) > 1.0)[0]
@@ -57,11 +57,13 @@ def main():
     parser.add_argument("waveform", nargs="?",
                         default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "code.txt"))
     parser.add_argument("--release-us", type=float, default=1.0)
+    parser.add_argument("--final-cycles", type=int, default=FINAL_CYCLES,
+                        help="cycles at the end of the run that give the final code")
     args = parser.parse_args()
     try:
         times, values = read_waveform(args.waveform)
         edges, codes = sample_codes(times, values)
-        settle, final = settle_time(edges, codes, args.release_us * 1e-6)
+        settle, final = settle_time(edges, codes, args.release_us * 1e-6, args.final_cycles)
     except (OSError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

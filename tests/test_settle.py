@@ -108,3 +108,24 @@ def test_short_run_fails():
     edges, sampled = settle.sample_codes(*waveform(codes))
     with pytest.raises(ValueError):
         settle.settle_time(edges, sampled, release=0.0)
+
+
+def test_final_cycles_sets_the_final_window(tmp_path):
+    # 200 cycles at 16 then 200 at 17: the last 160 cycles give 17, the last 256 give 16.78
+    codes = [16] * 200 + [17] * 200
+    path = tmp_path / "code.txt"
+    times, values = waveform(codes)
+    np.savetxt(path, np.column_stack([times, values]), header="time code", comments="")
+    for cycles, decoded in ((160, 15.0), (256, 12.812)):
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py"), str(path),
+                                 "--release-us", "0", "--final-cycles", str(cycles)],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        assert f"decoded_mv = {decoded:.3f}" in result.stdout
+
+
+def test_final_window_longer_than_the_run_fails():
+    codes = [16] * 300
+    edges, sampled = settle.sample_codes(*waveform(codes))
+    with pytest.raises(ValueError):
+        settle.settle_time(edges, sampled, release=0.0, final_cycles=290)
