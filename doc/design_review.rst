@@ -150,16 +150,17 @@ C6
      - The limit is at most a tenth of the unchopped offset or 0.3 mV,
        whichever is larger, over at least 1024 cycles, with the unchopped
        offset from gm1 alone in each chop phase.
-     - ``make offset`` (``benches/offset.toml``): 0 mV with two mismatch
+     - Row ``offset`` in ``signoff/copdds.toml``: 0 mV with two mismatch
        samples at each corner, limit 0.3 mV. The mean is taken over the last
-       256 cycles, whose resolution (0.039 mV) is eight times finer than the
-       limit; 1024 cycles would quadruple runs that already take about 70
-       CPU-minutes. Not in CI (runtime); ``doc/offset.rst`` has the runs.
+       160 cycles of a 38 us run, whose resolution (0.0625 mV) is 4.8 times
+       finer than the limit; 1024 cycles would make each run about three
+       times longer. Not met: -1.0 to +0.25 mV, and one run stopped
+       (``doc/offset.rst``, pending).
    * - D3
      - minor
      - C6 as written adds about 80 CPU-minutes.
      - Take the unchopped offset from the short gm1 run.
-     - ``make offset``; CPU times in ``doc/cpu_time.rst``.
+     - Row ``offset``; CPU times in ``doc/cpu_time.rst``.
    * - D4
      - minor
      - The code's in-band quantisation noise is 0.6 to 2.4 uVrms with the
@@ -207,7 +208,8 @@ Cases from a second review of the plan
    * - S4
      - No run puts mismatch into the channel, so a dead chopper passes.
      - C6 with the limit of D2.
-     - ``make offset`` (not in CI, see D2).
+     - Row ``offset`` (see D2): the two samples decode 0 mV about 1 mV
+       apart at every corner, so mismatch does reach the output.
 
 Review of the first landing
 ---------------------------
@@ -294,14 +296,17 @@ the bench named beside it.
        M3 and common-mode currents need a path. Gap 104 to 245 ps, overlap
        118 to 262 ps on both edges.
      - ``gm1_chop`` (``in_gap_*_ps``, ``out_overlap_*_ps``,
-       ``chop_loss_pct`` 4.2 to 6.7 %); the offset rows.
+       ``chop_loss_pct`` 4.2 to 6.7 %); row ``offset``, which is not met
+       (``doc/offset.rst``).
    * - F8
      - serious
      - A DAC unit's cascode drain floated for one inverter delay when sel
        fell (155 mV rise at tt).
      - A cross-coupled NOR pair for each unit keeps one switch on until the
        other has turned on. The rise is 6.5 to 24 mV.
-     - ``dac_units`` (``x_float_mv``) at every corner.
+     - ``dac_units`` (``x_float_mv``) at every corner. ``dac_edges`` gives
+       the charge that the two edges of a pulse leave on the wrong side:
+       6 to 142 ps of pulse length, 0.01 to 0.22 mV of offset (DAC note).
    * - F9
      - serious
      - The noise estimate left out int2 and the comparator, and counted the

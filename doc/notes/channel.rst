@@ -13,9 +13,11 @@ bench). The noise keeps a noiseless loop from sitting in a pattern locked to
 the chopper period, which would bias the 256-cycle mean.
 
 The same deck runs the wake rows at +100 and -100 mV (bench ``wake``) and the
-offset rows at 0 mV with mismatch (bench ``offset`` in
-``benches/offset.toml``); the rows set the input through the parameter
-``vin``.
+offset rows at 0 mV with mismatch (bench ``offset``); the rows set the input
+through the parameter ``vin`` and the length of the run through ``tstop``
+(46 us, 38 us for the offset rows, whose final code is the mean of the last
+160 cycles). Power and the common-mode figures are averaged over the last
+12 us.
 
 Design failures
 ---------------
@@ -33,6 +35,8 @@ Runs stopped at clock edges
    digital source instead of the clk node
    First landing, +95 mV, rshunt = 1e12          38.137 us   49.4 ns, falling
    New cells with the old DAC steering, 40 mV    7.862 us    49.3 ns, falling
+   This landing at reltol 1e-4, offset row,      36.183 us   49.2 ns, falling
+   0 mV at ss_cold with mismatch sample 2
    ============================================  ==========  ==================
 
    The time step at the stop was 6.25e-21 s, the minimum step (5e-20 s at a
@@ -47,13 +51,17 @@ Runs stopped at clock edges
    different gmin), so it is no floating node but Newton iterations that stop
    converging after a loosely converged point at a sharp edge of the kit's
    MOS models. Neither the simulator's nor the models' source is on this
-   machine, so the device is not named. At reltol 1e-4 none of these runs
-   stopped: +95 mV at ff_hot with the first landing's cells ran its whole
+   machine, so the device is not named. At reltol 1e-4 none of the first five
+   runs stopped: +95 mV at ff_hot with the first landing's cells ran its whole
    46 us, 8 and 16 us runs of the new cells (with either DAC steering) ran to
    their ends, and in the sign-off of commit e2f01f7 the channel at all four
    corners and the wake runs at +100 mV (ss_cold) and -100 mV (ff_hot) ran
    their whole 46 us. The deck now runs at reltol 1e-4, which costs about 1.5
-   times the CPU time of 1e-3.
+   times the CPU time of 1e-3. That is not a cure: of the eight offset runs of
+   this landing (38 us, 0 mV, two mismatch samples at each corner) the one at
+   ss_cold with sample 2 stopped in the same way, 49.2 ns into a cycle, on the
+   falling clock edge. The cause is still open; the offset row is on the
+   pending list with it.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every

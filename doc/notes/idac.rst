@@ -219,3 +219,31 @@ Well ties too far from the devices
    The first layout tied the well only at the right end of each rail, and the
    kit's latch-up rule (LU.a, P+ diffusion at most 20 um from a well tie) failed
    at 60 places. An ntap1 now sits under the rail of every device.
+
+Charge of the steering edges
+   Bench ``dac_edges`` steers one unit to int1p for 1 us and gives the
+   differential charge that its two edges add or lose as a lengthening of the
+   pulse. Near mid-code about 15.5 units start a pulse each cycle, so the
+   offset it makes is about 15.5 x dpulse / 97.66 ns codes. ``signoff sim``
+   of ``dac_edges`` on the schematic gave 6.0 ps (tt), 141.6 ps (ss_cold),
+   105.5 ps (ss_hot) and 39.7 ps (ff_hot), which is 0.01, 0.22, 0.17 and
+   0.06 mV. The sel inverter that feeds the second NOR is the cause: the
+   int1n switch sees one inverter delay more than the int1p switch on both
+   edges, and that delay is longest at the slow corners. Copies of the deck
+   with the steering cell edited by hand (not kept in the project) gave -77,
+   -26, -64 and -4 ps with that inverter three times as wide, and -35, 2, -18
+   and 12 ps with the first NOR fed through an always-on pass gate, which
+   matches the inverter's delay. Neither is built yet: any
+   change of the steering cell moves the points at which the channel deck's
+   Newton iterations stop (channel note), and the measured offset (offset
+   record) is four times larger than this term.
+
+Cheaper steering tried for CPU time
+   The NOR pairs are 310 of the channel's 630 MOS devices, and the time of a
+   channel run goes with the device count (87 % of it is device evaluation).
+   Two skewed inverters a unit (fast fall, slow rise, so each switch closes
+   before the other opens) cut a 20 us channel run at tt from 720 s to 467 s
+   with the same number of time points. In a copy of ``dac_edges`` they
+   lengthened the pulse by 233 ps at tt (0.37 mV), and with a weaker skew by
+   29 to 262 ps over the corners, so they were not taken. These runs were made
+   on hand-edited copies of the cell and are not kept in the project.
