@@ -6,12 +6,12 @@ delta-delta-sigma loop. The feedback code c (0 to 31) follows the electrode
 voltage at one step per 10.24 MHz cycle, and the decoded input is
 (mean code − 15.5) × 10.0 mV. Every figure here comes from a simulation of
 the schematic (kit devices, estimated wire loads) in which the DAC unit array
-is the netlist extracted from its layout. The channel, wake, noise,
+is the netlist extracted from its layout. The channel, wake, offset, noise,
 power-down, bias, loop and DAC figures are from one whole ``make test`` on a
-clean clone (``signoff run`` of both configurations); the block figures that
-no row judges (gm1 transconductance, int2, comp) are from ``signoff sim`` of
-their benches, one corner at a time, and the offset figures from
-``make offset``. Nothing here is from the model, which is not built yet.
+clean clone (``signoff run`` of both configurations) at commit f58375d; the
+block figures that no row judges (gm1 transconductance, int2, comp, the DAC's
+edge charge) are from ``signoff sim`` of their benches, one corner at a time.
+Nothing here is from the model, which is not built yet.
 
 Corners
 -------
@@ -66,30 +66,24 @@ Channel
 
 Bench ``channel``: both supplies ramp from zero in 0.2 us, power-down is
 released at 1 us, 40 mV through 10 kOhm with the channel's own input noise,
-46 us.
+46 us. Power and the int1 figures are averages over the last 12 us.
 
 ========================================  ======  =======  ======  ======
 Figure                                    tt      ss_cold  ss_hot  ff_hot
 ========================================  ======  =======  ======  ======
-Decoded input (mV)                        no figure (see below)
-Mean code over the last 256 cycles        no figure (see below)
-Settling after pd release (us)            no figure (see below)
+Decoded input (mV)                        39.53   45.08    32.81   31.25
+Mean code over the last 256 cycles        19.453  20.008   18.781  18.625
+Settling after pd release (us)            8.67    9.35     8.67    7.20
 Analog supply power (uW)                  45.9    32.9     43.3    69.7
 int1 common mode less vcm1 (mV)           -1.3    -3.3     -2.5    2.3
 Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
 ========================================  ======  =======  ======  ======
 
-The channel runs of this landing's sign-off reached their ends at every
-corner, but the deck divided the code by the logic supply, which ramps from
-zero, so no code waveform was written and ``signoff`` voided the runs. The
-power and common-mode figures above were printed by those runs and are not
-judged. The deck now scales the code by the settled supply; the decoded input
-and settling come with the next sign-off run.
-
 Settling is the time from pd release until the code, averaged over one chopper
 period (16 cycles), stays within one step of the mean of the last 256 cycles.
 The loop logic holds the integrators in reset for 64 cycles (6.25 us) after pd
-falls.
+falls. The decoded input follows the step's temperature dependence: 40 mV
+reads as about 44 mV at 0 C and 33 mV at 85 C.
 
 Wake at the ends of the span
 ----------------------------
@@ -98,29 +92,41 @@ Bench ``wake`` runs the channel deck at +100 mV at ss_cold and at -100 mV at
 ff_hot. These signs wake slowest at those corners in the loop study (40 and 52
 cycles after the wait, against 36 and 39 for the other signs), so the other
 signs are not run. Because the step follows absolute temperature, an input
-vin decodes as vin × 300.15 K / T. The rows accept that value within 10 %,
+vin decodes as vin x 300.15 K / T. The rows accept that value within 10 %,
 which covers the spread of the resistor ratio and of the chopping loss: 98.9
 to 120.9 mV for +100 mV at 0 C, and -92.2 to -75.4 mV for -100 mV at 85 C.
 
 ========================  ========  =============  ============  ==============
 Run                       Corner    Settling (us)  Decoded (mV)  Band (mV)
 ========================  ========  =============  ============  ==============
-+100 mV                   ss_cold   no figure      no figure     98.9 to 120.9
--100 mV                   ff_hot    no figure      no figure     -92.2 to -75.4
++100 mV                   ss_cold   11.11          112.5         98.9 to 120.9
+-100 mV                   ff_hot    9.35           -77.58        -92.2 to -75.4
 ========================  ========  =============  ============  ==============
 
-Both wake runs reached their ends (46 us); their figures were lost in the
-same way as the channel's.
+At -100 mV and ff_hot the decoded input is 2.2 mV inside the band: the PTAT
+step (11.9 mV at 85 C) and the larger chopping loss at ff_hot both shrink it.
 
 Offset
 ------
 
-The offset rows run the channel at 0 mV with the kit's fixed-seed mismatch,
-two samples at each corner, outside CI (``make offset``, ``doc/offset.rst``).
+Row ``offset`` runs the channel at 0 mV with the kit's fixed-seed mismatch,
+two samples at each corner, for 38 us; the final code is the mean of the
+last 160 cycles (``doc/offset.rst``). The row is not met.
 
-The eight runs take about 70 CPU-minutes each; they were started in this
-landing at low priority beside the sign-off and stopped at their 100-minute
-limit, so no offset figure is given yet.
+========  ==========================  ==========================
+Corner    Sample 1: decoded (mV)      Sample 2: decoded (mV)
+========  ==========================  ==========================
+tt        +0.25                       -0.75
+ss_cold   0.00                        no figure (stopped)
+ss_hot    0.00                        -1.00
+ff_hot    +0.25                       -0.75
+========  ==========================  ==========================
+
+The DAC's steering edges add 0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and
+0.06 mV (ff_hot) to every sample (bench ``dac_edges``, DAC note); the rest
+differs between samples. The sample 2 run at ss_cold stopped with
+"Timestep too small" at 36.18 us (channel note). The offset record gives
+what was ruled out and what is left.
 
 Noise and power-down
 --------------------
@@ -193,6 +199,8 @@ Unit-to-master ratio                      0.9967 to 1.0013 over corners and samp
 Master cascode Vds less Vdsat             71 to 145 mV over corners
 Rise of a unit's cascode drain at a       6 to 24 mV
 sel edge
+Pulse lengthening by a unit's two edges   6.0 (tt), 141.6 (ss_cold), 105.5 (ss_hot),
+(``dac_edges``)                           39.7 ps (ff_hot)
 ========================================  =========================================
 
 .. image:: plots/idac_array.png

@@ -234,16 +234,18 @@ the bench named beside it.
      - Three of four channel runs away from the tuned case stopped with
        "Timestep too small": +95 mV at ff_hot (17.5 us), 0 mV at tt with
        mismatch sample 1 (29.8 us) and a third case.
-     - Every stop fell on the step in which the clock crossed half of vdd_d,
-       with Newton iterations failing down to the minimum step and no
-       floating node (channel note). None came at reltol 1e-4, at which the
-       deck now runs. The supplies ramp from zero, because the operating
-       point also failed at ss_cold with one mismatch sample.
-     - Every channel run of the configuration (rows convert, wake_settle,
-       wake_pos_*, wake_neg_*): in the sign-off of commit e2f01f7 all six
-       ran their whole 46 us, though their figures were lost to a divide in
-       the deck (channel note). The offset runs (``make offset``) and the
-       repeated cases are listed in the channel note.
+     - Not fixed. Every stop fell on the step in which the clock crossed
+       half of vdd_d, with Newton iterations failing down to the minimum step
+       and no floating node (channel note). The deck runs at reltol 1e-4,
+       which made the stops rarer but did not end them: one of the eight
+       offset runs (ss_cold, mismatch sample 2, 36.18 us) stopped the same
+       way. The supplies ramp from zero, because the operating point also
+       failed at ss_cold with one mismatch sample.
+     - Every channel run of the configuration: the four channel and two
+       wake runs ran their whole 46 us in the sign-off of commit f58375d, and
+       seven of the eight offset runs their whole 38 us; the eighth is on the
+       pending list with row ``offset``. The repeated cases are listed in the
+       channel note.
    * - F2
      - serious
      - int2's cascoded mirror in triode at ff_hot: mirror margin -45 mV,

@@ -79,9 +79,10 @@ Code divided by a ramping supply
    every clock edge, as the logic's reset sets them.
 
 CPU time
-   One run of this deck takes about 70 CPU-minutes at reltol 1e-4 (4063 to 4244 s in the sign-off), against
-   10 minutes for the first landing at reltol 1e-3. The cells hold 630 MOS
-   devices against 410, and the make-before-break steering of the DAC, whose
-   cross-coupled NOR pairs regenerate at every unit edge, costs 1.6 times the
-   time of each step: a 16 us run took 1120 s with it and 681 s with the old
-   two-inverter steering (both at reltol 1e-4, same other cells).
+   One 46 us run of this deck took 2099 to 2238 s in the sign-off of commit
+   963c586 (4063 to 4244 s in the previous landing's, on a slower machine),
+   against 10 minutes for the first landing at reltol 1e-3. The cells hold
+   630 MOS devices against 410, and the make-before-break steering of the DAC
+   holds 310 of them: a 16 us run took 1120 s with it and 681 s with the old
+   two-inverter steering (both at reltol 1e-4, same other cells, previous
+   machine). ``doc/cpu_time.rst`` has where the time goes and what was tried.
