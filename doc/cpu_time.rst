@@ -37,7 +37,8 @@ with 2 cores the fourteen long runs alone would take over four hours.
 The times above are about half those of the previous landing's sign-off
 (4063 to 4244 s for a channel run) with the same cells and deck; the machine
 of this session is that much faster, so figures from different sessions are
-not comparable.
+not comparable. At the previous machine's speed the two waves of long runs
+of this sign-off would take about 140 minutes.
 
 Where the time goes
 -------------------
