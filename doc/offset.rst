@@ -94,6 +94,17 @@ the capacitance on x left the code sequence of sample 2 all but unchanged
 (one cycle differs in 55), where the explanation expects the offset to
 double. The switched x capacitance is therefore not the cause.
 
+gm1 alone passes its own offset through the choppers almost untouched. A
+copy of ``gm1_chop`` at 0 mV (by hand, not kept), with int1 held at 0.35 V
+on both sides and four fixed-seed mismatch samples at tt, gave an unchopped
+output offset of 83, 38, -3.7 and 5.8 nA and a chopped residual of 0.48,
+-1.06, 1.50 and -0.94 nA, which is at most 0.02 mV at the input. Those
+samples are not the channel's (the draws follow the netlist), but a
+residual of 50 nA, which the channel's -0.8 mV needs, is out of reach of
+gm1 with its output held. So the offset comes from the closed loop: from
+what int1's voltage (10 mV differential, 4 to 23 mV off in common mode),
+int2, the DAC or the common-mode loop do to the current into int1.
+
 Left to test, in the next part:
 
 - Other DC paths that turn int1's differential voltage into current: the
@@ -101,11 +112,9 @@ Left to test, in the next part:
   the common-mode loop, whose error is 17 to 23 mV in sample 2 against 4 to
   11 mV in sample 1. A run with int2's offset cancelled by a source in series
   with its input would show whether int1's voltage matters at all.
-- gm1's residual offset after chopping: the charge that the chopper edges
-  leave (the input chopper breaks before it makes, the output chopper makes
-  before it breaks) differs between samples through the switches' and the
-  followers' mismatch. ``gm1_chop`` with mismatch samples 1 and 2, with the
-  output held, would give the residual current directly.
+- gm1 with int1 held at the channel's voltages: ``gm1_chop`` with int1p and
+  int1n 10 mV apart and 20 mV off the common mode, which would show whether
+  the chopped output leaks with int1's voltage.
 
 Earlier landings
 ----------------
