@@ -14,11 +14,15 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 
 * options
 * Keep reltol at 1e-4. At 1e-3 runs stopped with "Timestep too small" at clock
-* edges, at 0, +95 and 40 mV; the channel note lists them.
+* edges, at 0, +95 and 40 mV; the channel note lists them. The KLU solver (set
+* in the control section) ended the two stops that remained at 1e-4: 0 mV at
+* ss_cold with mismatch sample 2 at 36.18 us, and a probed copy at tt at
+* 12.2 us (channel note).
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+option klu
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
 save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids]
 tran 5n $&tstop

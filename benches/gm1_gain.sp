@@ -121,6 +121,29 @@ let hcmv = $hc*1000
 echo "vdd_x_min_mv = $&hxmv"
 echo "x_y_min_mv = $&hymv"
 echo "cascode_vds_min_mv = $&hcmv"
+
+* int1 leak: the input offset that 10 mV of int1 differential voltage makes, as int2's
+* offset leaves on int1 in the closed loop, over both chopper phases at vid = 0
+alter vid dc = 0
+set leak = 0
+foreach phase 0 1
+  alter vchop dc = $phase*{vdd_d}
+  alter vholdp dc = 0.355
+  alter vholdn dc = 0.345
+  op
+  let ihi = i(vholdn) - i(vholdp)
+  set ihi = "$&ihi"
+  alter vholdp dc = 0.345
+  alter vholdn dc = 0.355
+  op
+  let ilo = i(vholdn) - i(vholdp)
+  let leak = abs($ihi - ilo)/2/($gsum/2)*1e6
+  let leak = (leak + $leak + abs(leak - $leak))/2
+  set leak = "$&leak"
+end
+alter vholdp dc = 0.35
+alter vholdn dc = 0.35
+echo "int1_leak_uv_per_10mv = $leak"
 rusage
 .endc
 .end

@@ -234,18 +234,18 @@ the bench named beside it.
      - Three of four channel runs away from the tuned case stopped with
        "Timestep too small": +95 mV at ff_hot (17.5 us), 0 mV at tt with
        mismatch sample 1 (29.8 us) and a third case.
-     - Not fixed. Every stop fell on the step in which the clock crossed
-       half of vdd_d, with Newton iterations failing down to the minimum step
-       and no floating node (channel note). The deck runs at reltol 1e-4,
-       which made the stops rarer but did not end them: one of the eight
-       offset runs (ss_cold, mismatch sample 2, 36.18 us) stopped the same
-       way. The supplies ramp from zero, because the operating point also
-       failed at ss_cold with one mismatch sample.
-     - Every channel run of the configuration: the four channel and two
-       wake runs ran their whole 46 us in the sign-off of commit f58375d, and
-       seven of the eight offset runs their whole 38 us; the eighth is on the
-       pending list with row ``offset``. The repeated cases are listed in the
-       channel note.
+     - The deck runs at reltol 1e-4 with the KLU solver. Every stop fell on
+       the step in which the clock crossed half of vdd_d, with Newton
+       iterations failing down to the minimum step (channel note). reltol
+       1e-4 alone made the stops rarer but did not end them: one of the
+       eight offset runs (ss_cold, mismatch sample 2, 36.18 us) stopped the
+       same way, and it stopped there again in a hand copy. With KLU that
+       copy ran its whole 38 us (and decoded the same -0.75 mV as the other
+       corners' sample 2), as did a probed copy at tt that had stopped at
+       12.2 us. The device or node is not named.
+     - Every channel run of the configuration (four channel, two wake and
+       eight offset runs) in the clean-clone sign-off of this landing; the
+       repeated cases are listed in the channel note.
    * - F2
      - serious
      - int2's cascoded mirror in triode at ff_hot: mirror margin -45 mV,
@@ -333,3 +333,34 @@ the bench named beside it.
        parameters; every bench follows one skeleton.
      - ``comp_speed`` and ``int2_step`` gave the same figures at tt before
        and after the conversion alone.
+
+Found while closing the offset row
+----------------------------------
+
+This fault was found by the project's own runs, not by a reviewer. The fix that was tried
+added a device to each side of gm1 and changed no line of the plan; it was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - serious
+     - In the closed loop int1 holds int2's input offset (+8.5 and -11.8 mV
+       at tt in the two mismatch samples), and M3's output conductance
+       (1.8 uS each side at 6 uA, gm/gds about 40) puts about 1 MOhm across
+       int1: 214 to 258 uV of input offset per 10 mV on int1 over the
+       corners. The DAC alone, held the same way (by hand, operating
+       points), moved 0.005 nA for 20 mV.
+     - Not fixed. A cascode on each M3 (attempt 1 of the offset row, offset
+       note) cut the leak to 19 to 36 uV per 10 mV, but the offset row got
+       worse in both samples (-0.25 to -2.0 mV) and 40 mV decoded as
+       29.4 mV at ff_hot, below the row's 30 mV, so it was taken out. The
+       leak explains at most 0.35 mV of the offset.
+     - ``gm1_gain`` (``int1_leak_uv_per_10mv``) at four corners; row
+       ``offset``, which is not met.

@@ -105,16 +105,92 @@ gm1 with its output held. So the offset comes from the closed loop: from
 what int1's voltage (10 mV differential, 4 to 23 mV off in common mode),
 int2, the DAC or the common-mode loop do to the current into int1.
 
+gm1's output conductance turns int1's differential voltage into current, and
+that was first taken for the cause. ``gm1_gain`` now holds int1 10 mV apart
+either way in both chopper phases at zero input and prints the input offset
+that this makes (``int1_leak_uv_per_10mv``): 255, 258, 236 and 214 uV per
+10 mV at tt, ss_cold, ss_hot and ff_hot. The current comes from the two M3
+drains (gds 1.8 uS each at 6 uA); the DAC held the same way (by hand,
+operating points) moved 0.005 nA for 20 mV. With int1 at +8.5 and -11.8 mV
+that is +0.2 and -0.3 mV, less than the 1 mV between the two samples.
+
+Attempt 1: a cascode on each M3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each M3 got a cascode of M2's cascode size on M2's cascode gate line, with
+the replica at a 64th of the cascodes' current density, so that the M2 and
+M3 drains sat 0.1 to 0.15 V below vcm1. ``gm1_gain`` gave 19 to 36 uV per
+10 mV, with the cascode at the knee of its curve at every corner. The eight
+offset runs (``make offset``, schematic with the extracted array, 38 us)
+then decoded:
+
+=========  =========  =========
+Corner     Sample 1   Sample 2
+=========  =========  =========
+tt         -0.250     -1.250
+ss_cold    -0.375     -0.875
+ss_hot     -0.500     -2.000
+ff_hot     -0.375     -1.625
+=========  =========  =========
+
+Both samples moved by about -0.5 mV and the gap between them stayed near
+1 mV, so the leak is not what splits the samples. The ss_cold run with
+sample 2 reached its end this time. A channel run at ff_hot (``signoff sim``,
+40 mV, 46 us) decoded 29.375 mV, below the row's 30 mV (31.25 mV before),
+and the noise bench needed a shunt on every node to find its operating point
+at ss_cold. The cascodes were taken out; the figures in the table at the top
+are those of the cell as it is.
+
+Where the error sits: the DAC's current against its code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two copies of the offset deck at tt (by hand, not kept; with the M3 cascodes
+of attempt 1, run to 26 us) put 0 V sources on the DAC's two outputs and on
+C1's terminal, so the mean DAC current, the mean current into C1 and the mean
+code could be read over one window (20 to 26 us). The copy of sample 1
+stopped with "Timestep too small" at 12.2 us and was rerun with the shunts of
+the channel deck (below) and, separately, with the KLU solver; both gave the
+same figures to four digits. Iu is the DAC's total current over 31.
+
+=====================================  ============  ============
+Figure, 20 to 26 us                    Sample 1      Sample 2
+=====================================  ============  ============
+Mean code                              15.4675       15.4120
+Iu (nA)                                334.3         331.4
+DAC into int1p less int1n, from the    -21.7         -58.3
+mean code, Iu x (2c - 31) (nA)
+DAC into int1p less int1n, measured    -9.8          +7.8
+(nA)
+Difference (nA)                        +11.9         +66.1
+Same, from each code's settled         +2.2          +14
+current (median over the cycles of
+that code, weighted by time) (nA)
+=====================================  ============  ============
+
+The DAC puts more current into int1p than its code says, by 12 nA in sample
+1 and 66 nA in sample 2 (0.2 and 1.0 mV at gm1's 66 uS), and the loop
+answers with a code lower by just that much: gm1's own mean output stays
+within 5 nA of zero in both (the
+negative of the DAC's figure plus twice the mean current into C1). So the split between the samples is in
+the DAC's current for a given code, and most of it (about 10 and 52 nA) is not
+in the settled current of any code but in the switching between codes.
+Sample 2 also spends more time at codes 14 and 17 (21 % against 2 %).
+``dac_edges``, which switches one unit with the others at rest and int1
+held, gives 6 to 142 ps of pulse-length error without mismatch; 52 nA would
+need about 0.16 fC a unit a cycle when all 31 units change side each cycle.
+Why the switching leaves so much more charge with one mismatch sample than
+with the other is not found yet.
+
 Left to test, in the next part:
 
-- Other DC paths that turn int1's differential voltage into current: the
-  charge that the output chopper moves between da and db at each edge, and
-  the common-mode loop, whose error is 17 to 23 mV in sample 2 against 4 to
-  11 mV in sample 1. A run with int2's offset cancelled by a source in series
-  with its input would show whether int1's voltage matters at all.
-- gm1 with int1 held at the channel's voltages: ``gm1_chop`` with int1p and
-  int1n 10 mV apart and 20 mV off the common mode, which would show whether
-  the chopped output leaks with int1's voltage.
+- ``dac_edges`` with mismatch samples, and with several units switching
+  at once against int1 through its R_Z1 halves rather than held, which is
+  what the loop does each cycle.
+- The mean DAC current against the code on the cell as it is (without the
+  cascodes), at every corner, in the offset deck itself.
+- The common-mode loop, whose error is 17 to 23 mV in sample 2 against 4 to
+  11 mV in sample 1, with the cascodes too (+18 to +27 mV against -10 to
+  +5 mV).
 
 Earlier landings
 ----------------

@@ -35,7 +35,7 @@ Runs stopped at clock edges
    digital source instead of the clk node
    First landing, +95 mV, rshunt = 1e12          38.137 us   49.4 ns, falling
    New cells with the old DAC steering, 40 mV    7.862 us    49.3 ns, falling
-   This landing at reltol 1e-4, offset row,      36.183 us   49.2 ns, falling
+   Previous landing at reltol 1e-4, offset row,  36.183 us   49.2 ns, falling
    0 mV at ss_cold with mismatch sample 2
    ============================================  ==========  ==================
 
@@ -58,10 +58,22 @@ Runs stopped at clock edges
    corners and the wake runs at +100 mV (ss_cold) and -100 mV (ff_hot) ran
    their whole 46 us. The deck now runs at reltol 1e-4, which costs about 1.5
    times the CPU time of 1e-3. That is not a cure: of the eight offset runs of
-   this landing (38 us, 0 mV, two mismatch samples at each corner) the one at
-   ss_cold with sample 2 stopped in the same way, 49.2 ns into a cycle, on the
-   falling clock edge. The cause is still open; the offset row is on the
-   pending list with it.
+   the previous landing (38 us, 0 mV, two mismatch samples at each corner)
+   the one at ss_cold with sample 2 stopped in the same way, 49.2 ns into a
+   cycle, on the falling clock edge.
+
+   The deck now sets ``option klu``. Three hand copies of that ss_cold run
+   (38 us, the cell of the previous landing) stopped at 36.183 us as before
+   with the default solver, and ran to their end with KLU or with a 1 TOhm
+   shunt on every node (``rshunt = 1e12``); both decoded -0.750 mV. A probed
+   copy of the offset deck at tt with mismatch sample 1 (0 V sources on the
+   DAC outputs and on C1, with the M3 cascodes of the offset note) stopped at
+   12.159 us, and ran to its 26 us end with either remedy, the two agreeing
+   to four digits. KLU was taken because it changes no element of the
+   circuit (the shunt at reltol 1e-3 had not cured the +95 mV run above) and
+   it ran the ss_cold copy in 1985 s against 2099 s with the shunt. Neither
+   remedy names the cause; the evidence is these four runs and the sign-off
+   runs of this landing.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
