@@ -34,6 +34,13 @@ with room for about 50 CPU-minutes of the next part's model and agreement
 benches, so it is not met (``ci_runtime`` on the pending list). On a machine
 with 2 cores the fourteen long runs alone would take over four hours.
 
+The sign-off of commit 3dd457a, with the KLU solver in the channel deck and
+nothing else running, took 69 minutes (``make test`` on a clean clone, 4143 s
+with the array's). Its channel and wake runs took 2155 to 2291 s, the two
+offset runs of the first wave 1848 s each and the six of the second wave
+1500 to 1563 s, when they had the machine to themselves. KLU did not make the
+runs faster than the default solver.
+
 The times above are about half those of the previous landing's sign-off
 (4063 to 4244 s for a channel run) with the same cells and deck; the machine
 of this session is that much faster, so figures from different sessions are

@@ -22,27 +22,26 @@ each corner.
 Results
 -------
 
-================================  ==========  =======  ==============  =============
-Figure                            ff_hot_low  ff_cold  ss_cold_fastrc  ff_hot_slowrc
-================================  ==========  =======  ==============  =============
-bias: start-up after pd (us)      1.06        2.08     1.71            0.95
-bias: start-up after ramp (us)    0           0        0               0
-bias: vcm1 (V)                    0.321       0.288    0.277           0.381
-bias: vref (V)                    0.413       0.371    0.357           0.490
-gm1: follower margin (deg)        75.8        71.2     71.1            74.2
-gm1: common-mode margin (deg)     97.7        95.1     97.7            96.9
-int2: gm2 (uS)                    1.26        1.10     1.05            0.82
-int2: step per code (mV)          44.3        47.2     45.7            48.3
-int2: linear input range (mV)     322         296      74              436
-int2: output range (V)            0.18-0.59   0.13-0.64  0.14-0.69     0.18-0.66
-int2: smallest saturation margin  24          20       28              28
-(mV)
-comp: decision time (ns)          0.98        0.60     2.00            0.64
-DAC: unit mismatch (%)            0.24/0.21   0.30/0.25  0.31/0.26     0.26/0.22
-DAC: master cascode margin (mV)   91          85       132             62
-DAC: unit-to-master ratio         0.996       0.998    0.999           0.997
-DAC: rise of x at a sel edge (mV) 20 to 23    14 to 17   10            22
-================================  ==========  =======  ==============  =============
+==========================================  ==========  =========  ==============  =============
+Figure                                      ff_hot_low  ff_cold    ss_cold_fastrc  ff_hot_slowrc
+==========================================  ==========  =========  ==============  =============
+bias: start-up after pd (us)                1.06        2.08       1.71            0.95
+bias: start-up after ramp (us)              0           0          0               0
+bias: vcm1 (V)                              0.321       0.288      0.277           0.381
+bias: vref (V)                              0.413       0.371      0.357           0.490
+gm1: follower margin (deg)                  75.8        71.2       71.1            74.2
+gm1: common-mode margin (deg)               97.7        95.1       97.7            96.9
+int2: gm2 (uS)                              1.26        1.10       1.05            0.82
+int2: step per code (mV)                    44.3        47.2       45.7            48.3
+int2: linear input range (mV)               322         296        74              436
+int2: output range (V)                      0.18-0.59   0.13-0.64  0.14-0.69       0.18-0.66
+int2: smallest saturation margin (mV)       24          20         28              28
+comp: decision time (ns)                    0.98        0.60       2.00            0.64
+DAC: unit mismatch (%)                      0.24/0.21   0.30/0.25  0.31/0.26       0.26/0.22
+DAC: master cascode margin (mV)             91          85         132             62
+DAC: unit-to-master ratio                   0.996       0.998      0.999           0.997
+DAC: rise of x at a sel edge (mV) 20 to 23  14 to 17    10         22
+==========================================  ==========  =========  ==============  =============
 
 Every bias, gm1 and comp figure holds the sign-off limits where one applies
 (start-up at most 5 us, margins at least 60 degrees). One crossing misses an

@@ -8,7 +8,7 @@ voltage at one step per 10.24 MHz cycle, and the decoded input is
 the schematic (kit devices, estimated wire loads) in which the DAC unit array
 is the netlist extracted from its layout. The channel, wake, offset, noise,
 power-down, bias, loop and DAC figures are from one whole ``make test`` on a
-clean clone (``signoff run`` of both configurations) at commit f58375d; the
+clean clone (``signoff run`` of both configurations) at commit 3dd457a; the
 block figures that no row judges (gm1 transconductance, int2, comp, the DAC's
 edge charge) are from ``signoff sim`` of their benches, one corner at a time.
 Nothing here is from the model, which is not built yet.
@@ -117,16 +117,16 @@ last 160 cycles (``doc/offset.rst``). The row is not met.
 Corner    Sample 1: decoded (mV)      Sample 2: decoded (mV)
 ========  ==========================  ==========================
 tt        +0.25                       -0.75
-ss_cold   0.00                        no figure (stopped)
+ss_cold   0.00                        -0.75
 ss_hot    0.00                        -1.00
 ff_hot    +0.25                       -0.75
 ========  ==========================  ==========================
 
 The DAC's steering edges add 0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and
 0.06 mV (ff_hot) to every sample (bench ``dac_edges``, DAC note); the rest
-differs between samples. The sample 2 run at ss_cold stopped with
-"Timestep too small" at 36.18 us (channel note). The offset record gives
-what was ruled out and what is left.
+differs between samples. The offset record gives what was ruled out, the
+one fix tried (a cascode on gm1's M3, not kept), and where the error sits:
+in the DAC's current when the code changes.
 
 Noise and power-down
 --------------------

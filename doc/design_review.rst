@@ -243,9 +243,10 @@ the bench named beside it.
        copy ran its whole 38 us (and decoded the same -0.75 mV as the other
        corners' sample 2), as did a probed copy at tt that had stopped at
        12.2 us. The device or node is not named.
-     - Every channel run of the configuration (four channel, two wake and
-       eight offset runs) in the clean-clone sign-off of this landing; the
-       repeated cases are listed in the channel note.
+     - Every channel run of the configuration: in the clean-clone sign-off
+       of commit 3dd457a all four channel, both wake and all eight offset
+       runs reached their end. The repeated cases are listed in the channel
+       note.
    * - F2
      - serious
      - int2's cascoded mirror in triode at ff_hot: mirror margin -45 mV,

@@ -15,9 +15,11 @@ limit. The electrode carries the channel's own seeded input noise.
 Runs
 ----
 
-Figures from the sign-off of commit f58375d (``make test`` on a clean clone),
-on the schematic with the extracted DAC array; ``make offset`` at commit
-963c586 gave the same figures. The int1 figures are averages over the last
+Figures from the sign-off of commit 3dd457a (``make test`` on a clean clone,
+with the KLU solver), on the schematic with the extracted DAC array. The
+sign-off of commit f58375d (default solver) and ``make offset`` at commit
+963c586 gave the same figures, except that the ss_cold run with sample 2
+stopped there. The int1 figures are averages over the last
 12 us of each run.
 
 =========  ======  ============  ==========  ===============  ===========
@@ -27,20 +29,18 @@ Corner     Sample  Decoded (mV)  Mean code   int1 CM less     Regulated
 tt         1       +0.25         15.525      6.9              0.81
 tt         2       -0.75         15.425      19.0             0.86
 ss_cold    1       0.00          15.500      4.2              0.62
-ss_cold    2       no figure     (15.4125)   17.5             0.66
+ss_cold    2       -0.75         15.425      17.5             0.66
 ss_hot     1       0.00          15.500      6.1              0.82
 ss_hot     2       -1.00         15.400      19.5             0.86
 ff_hot     1       +0.25         15.525      11.4             1.11
 ff_hot     2       -0.75         15.425      22.6             1.18
 =========  ======  ============  ==========  ===============  ===========
 
-The row is not met: sample 2 decodes 0 mV as -0.75 to -1.0 mV at every corner
-where it ran, and sample 1 as 0 to +0.25 mV. The run at ss_cold with sample 2
-stopped with "Timestep too small" at 36.18 us, 49.2 ns into a cycle on the
-falling clock edge (channel note), so ``signoff`` voided it; its code up to
-the stop averaged 15.4125 over its last 160 cycles, in line with the other
-corners, but that is not a figure of the row. The row stands on the pending
-list with these figures.
+The row is not met: sample 2 decodes 0 mV as -0.75 to -1.0 mV at every
+corner, and sample 1 as 0 to +0.25 mV. In the sign-off of commit f58375d the
+run at ss_cold with sample 2 stopped with "Timestep too small" at 36.18 us;
+with the KLU solver it ran to its end (channel note). The row stands on the
+pending list with these figures.
 
 The offsets are no artefact of the window. Read from each run's code waveform
 (``code.txt``, by hand with NumPy), over every window from 64 to 178
@@ -181,9 +181,16 @@ need about 0.16 fC a unit a cycle when all 31 units change side each cycle.
 Why the switching leaves so much more charge with one mismatch sample than
 with the other is not found yet.
 
+``dac_edges`` with the kit's mismatch (eight seeds at tt, copies of the
+bench by hand, not kept) gave 164, 106, 93, 47, 41, 54, 97 and 137 ps of
+pulse-length error for the one unit it switches, all of one sign, against
+6 ps without mismatch: 0.06 to 0.26 mV if every unit had it. That is more
+than the bench's nominal figure, but one unit switching alone does not reach
+the 1 mV between the two channel samples.
+
 Left to test, in the next part:
 
-- ``dac_edges`` with mismatch samples, and with several units switching
+- ``dac_edges`` with several units switching
   at once against int1 through its R_Z1 halves rather than held, which is
   what the loop does each cycle.
 - The mean DAC current against the code on the cell as it is (without the

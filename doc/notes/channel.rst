@@ -73,7 +73,11 @@ Runs stopped at clock edges
    circuit (the shunt at reltol 1e-3 had not cured the +95 mV run above) and
    it ran the ss_cold copy in 1985 s against 2099 s with the shunt. Neither
    remedy names the cause; the evidence is these four runs and the sign-off
-   runs of this landing.
+   of commit 3dd457a, in which all fourteen channel, wake and offset runs
+   reached their end. The thirteen runs that had reached their end in the
+   sign-off of commit f58375d gave the same decoded inputs, mean codes and
+   settling times with KLU, and power and common-mode figures that agree to
+   the digits the documents give.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
@@ -93,7 +97,8 @@ Code divided by a ramping supply
 CPU time
    One 46 us run of this deck took 2099 to 2238 s in the sign-off of commit
    963c586 (4063 to 4244 s in the previous landing's, on a slower machine),
-   against 10 minutes for the first landing at reltol 1e-3. The cells hold
+   against 10 minutes for the first landing at reltol 1e-3, and 2155 to
+   2291 s with KLU in the sign-off of commit 3dd457a. The cells hold
    630 MOS devices against 410, and the make-before-break steering of the DAC
    holds 310 of them: a 16 us run took 1120 s with it and 681 s with the old
    two-inverter steering (both at reltol 1e-4, same other cells, previous

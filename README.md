@@ -28,7 +28,7 @@ Every figure below is from a simulation of the schematic: hand-written SPICE on
 the kit's devices with estimated wire loads, in which the DAC unit array is the
 netlist extracted from its drawn layout. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit f58375d. The noise figure is an estimate from
+`signoff/copdds.toml`) at commit 3dd457a. The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
 periodic noise analysis. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C),
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
@@ -46,7 +46,7 @@ ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 | Common-mode loop phase margin (deg) | 98 | 98 | 100 | 94 | at least 60 | `gm1_loops` |
 | Wake into +100 mV: settling (us), decoded (mV) | | 11.11, 112.5 | | | at most 20; 98.9 to 120.9 | `wake` |
 | Wake into -100 mV: settling (us), decoded (mV) | | | | 9.35, -77.58 | at most 20; -92.2 to -75.4 | `wake` |
-| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | +0.25, -0.75 | 0.00, stopped | 0.00, -1.00 | +0.25, -0.75 | -0.3 to 0.3 | `offset` |
+| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | +0.25, -0.75 | 0.00, -0.75 | 0.00, -1.00 | +0.25, -0.75 | -0.3 to 0.3 | `offset` |
 
 The DAC unit mismatch at ss_cold, the spread of the 31 unit currents about
 their mean, is 0.37 % as the mean of ten fixed-seed samples of
@@ -54,15 +54,17 @@ their mean, is 0.37 % as the mean of ten fixed-seed samples of
 and clean in DRC and LVS.
 
 The offset row is not met. Its second mismatch sample decodes 0 mV as -0.75 to
--1.0 mV at every corner where it ran, and its run at ss_cold stopped with
-"Timestep too small" (see the offset record in `doc/offset.rst` and the channel
-note in `doc/notes/channel.rst`). The row stands on the pending list with its
-figures. Its cause is not found yet; the offset record gives what was ruled
-out and what is left.
+-1.0 mV at every corner. The row stands on the pending list with its figures.
+Its cause is not found yet. The offset record in `doc/offset.rst` gives what was
+ruled out and what was tried. It also shows where the error sits: in the DAC's
+current for a given code, when the code changes. Since this landing the
+channel deck runs with ngspice's KLU solver. All fourteen channel, wake and
+offset runs reached their end (channel note in `doc/notes/channel.rst`).
 
 ![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
 
-The plot shows the feedback code of the `channel` run at tt of that sign-off
+The plot shows the feedback code of the `channel` run at tt of the sign-off at
+commit f58375d, whose channel figures this sign-off repeated to the last digit,
 and its 16-cycle mean; `doc/plots/plot_wake.py` (which needs matplotlib)
 generated it from that run's `code.txt`. The datasheet in `doc/datasheet.rst`
 gives the block figures, and `signoff/pending` lists every row and part that
