@@ -178,8 +178,40 @@ Sample 2 also spends more time at codes 14 and 17 (21 % against 2 %).
 ``dac_edges``, which switches one unit with the others at rest and int1
 held, gives 6 to 142 ps of pulse-length error without mismatch; 52 nA would
 need about 0.16 fC a unit a cycle when all 31 units change side each cycle.
-Why the switching leaves so much more charge with one mismatch sample than
-with the other is not found yet.
+The runs below, on the cell as it is, show that the DAC's error follows
+int1's differential voltage, which was -33 mV in sample 2 and -7 mV in
+sample 1 over that window.
+
+The same probed deck on the cell as it is (four hand copies of the sign-off's
+offset runs of commit 3dd457a, with KLU, run to 26 us, not kept) splits the
+mean code in the same way. Each column adds up: the DAC's current from the
+mean code equals twice the mean current into C1, less gm1's mean output, less
+the DAC's error. The window is not yet steady, because C1 still carries a few
+nanoamperes.
+
+===============================  =========  =========  =========  =========
+Figure, 20 to 26 us, nA          tt, 1      tt, 2      ss_hot, 1  ss_hot, 2
+===============================  =========  =========  =========  =========
+Mean code                        15.4999    15.4443    15.5001    15.3791
+int1p less int1n (mV)            +9.4       -9.9       +11.3      -9.7
+DAC from the mean code           -0.1       -36.9      +0.1       -84.7
+Twice the mean current into C1   -13.1      +7.2       -9.4       -13.1
+gm1's mean output                -16.3      +18.2      -15.0      +17.8
+DAC less DAC from the code       +3.3       +25.9      +5.5       +53.8
+===============================  =========  =========  =========  =========
+
+gm1's mean output follows int1's differential voltage at 1.3 to 1.8 nA per
+mV, which is the leak that ``gm1_gain`` prints. The DAC's error also grows as
+int1p falls below int1n: 3 to 5 nA at +9 to +11 mV and 26 to 54 nA at
+-10 mV, and 12 and 66 nA at -7 and -33 mV with the cascodes. So both
+the sample split and most of the offset come from int1's differential
+voltage, which is int2's input offset held there by the loop, turned into
+current by two leaks. One is gm1's M3 output conductance. The other is in the
+DAC's switching, about 1.2 to 2.3 nA per mV from these runs.
+The cascodes removed the first, but int1 then held -33 mV in sample 2 over
+the window, and the second grew with it. A fix must therefore make int1's
+differential voltage small (int2's offset), or remove both leaks; that is a
+change of int2 or of the plan, and it gets a design review first.
 
 ``dac_edges`` with the kit's mismatch (eight seeds at tt, copies of the
 bench by hand, not kept) gave 164, 106, 93, 47, 41, 54, 97 and 137 ps of
@@ -193,8 +225,11 @@ Left to test, in the next part:
 - ``dac_edges`` with several units switching
   at once against int1 through its R_Z1 halves rather than held, which is
   what the loop does each cycle.
-- The mean DAC current against the code on the cell as it is (without the
-  cascodes), at every corner, in the offset deck itself.
+- The DAC's leak: which charge of the steering depends on the side
+  voltages (the switches' channel charge, the dip of x), since 10 fF more on
+  every x did not change it.
+- int2's offset: its split tails and degenerated pair, which set int1's
+  differential voltage, and what it costs to cut it fivefold.
 - The common-mode loop, whose error is 17 to 23 mV in sample 2 against 4 to
   11 mV in sample 1, with the cascodes too (+18 to +27 mV against -10 to
   +5 mV).
