@@ -125,8 +125,9 @@ ff_hot    +0.25                       -0.75
 The DAC's steering edges add 0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and
 0.06 mV (ff_hot) to every sample (bench ``dac_edges``, DAC note); the rest
 differs between samples. The offset record gives what was ruled out, the
-one fix tried (a cascode on gm1's M3, not kept), and where the error sits:
-in the DAC's current when the code changes.
+one fix tried (a cascode on gm1's M3, not kept), and where the error comes
+from: int2's input offset, held on int1, turned into current by gm1's M3
+output conductance and by the DAC's switching.
 
 Noise and power-down
 --------------------

@@ -56,8 +56,9 @@ and clean in DRC and LVS.
 The offset row is not met. Its second mismatch sample decodes 0 mV as -0.75 to
 -1.0 mV at every corner. The row stands on the pending list with its figures.
 Its cause is not found yet. The offset record in `doc/offset.rst` gives what was
-ruled out and what was tried. It also shows where the error sits: in the DAC's
-current for a given code, when the code changes. Since this landing the
+ruled out and what was tried. It also shows where the error comes from. int1 holds
+int2's input offset, about 10 mV either way. Two leaks turn that into input
+offset: gm1's M3 output conductance and the DAC's switching. Since this landing the
 channel deck runs with ngspice's KLU solver. All fourteen channel, wake and
 offset runs reached their end (channel note in `doc/notes/channel.rst`).
 
