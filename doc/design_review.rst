@@ -362,6 +362,8 @@ added a device to each side of gm1 and changed no line of the plan; it was not k
        note) cut the leak to 19 to 36 uV per 10 mV, but the offset row got
        worse in both samples (-0.25 to -2.0 mV) and 40 mV decoded as
        29.4 mV at ff_hot, below the row's 30 mV, so it was taken out. The
-       leak explains at most 0.35 mV of the offset.
+       leak explains at most 0.35 mV of the offset; probed copies of the
+       offset deck show a second leak, in the DAC's switching, of 1.2 to
+       2.3 nA per mV of int1 (offset note). Neither is fixed.
      - ``gm1_gain`` (``int1_leak_uv_per_10mv``) at four corners; row
        ``offset``, which is not met.

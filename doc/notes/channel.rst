@@ -62,10 +62,11 @@ Runs stopped at clock edges
    the one at ss_cold with sample 2 stopped in the same way, 49.2 ns into a
    cycle, on the falling clock edge.
 
-   The deck now sets ``option klu``. Three hand copies of that ss_cold run
-   (38 us, the cell of the previous landing) stopped at 36.183 us as before
-   with the default solver, and ran to their end with KLU or with a 1 TOhm
-   shunt on every node (``rshunt = 1e12``); both decoded -0.750 mV. A probed
+   The deck now sets ``option klu``. Of three hand copies of that ss_cold run
+   (38 us, the cell of the previous landing), the one with the default solver
+   stopped at 36.183 us as before, and the one with KLU and the one with a
+   1 TOhm shunt on every node (``rshunt = 1e12``) ran to their end; both
+   decoded -0.750 mV. A probed
    copy of the offset deck at tt with mismatch sample 1 (0 V sources on the
    DAC outputs and on C1, with the M3 cascodes of the offset note) stopped at
    12.159 us, and ran to its 26 us end with either remedy, the two agreeing

@@ -65,7 +65,7 @@ offset runs reached their end (channel note in `doc/notes/channel.rst`).
 ![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
 
 The plot shows the feedback code of the `channel` run at tt of the sign-off at
-commit f58375d, whose channel figures this sign-off repeated to the last digit,
+commit f58375d, whose channel figures this sign-off repeated to the digits given here,
 and its 16-cycle mean; `doc/plots/plot_wake.py` (which needs matplotlib)
 generated it from that run's `code.txt`. The datasheet in `doc/datasheet.rst`
 gives the block figures, and `signoff/pending` lists every row and part that
