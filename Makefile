@@ -6,9 +6,17 @@ VVP := build/rtl/loopctl
 ARRAY := build/gds/idac_array.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all logic layout channel study test unit signoff offset crossed sweep clean
+.PHONY: all model deps logic layout channel study test unit signoff offset crossed sweep clean
 
-all: channel
+all: model
+
+# the model at typical: block runs, then SNDR, dynamic range and THD
+model: $(ARRAY) deps
+	signoff sim $(CONFIG) model --corner tt
+
+# Python packages that the scripts and tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 
 # compile the loop logic for d_cosim
 logic: $(VVP)
@@ -23,12 +31,12 @@ layout: $(ARRAY)
 $(ARRAY): layout/idac_array.py
 	$(KLAYOUT) -r layout/idac_array.py
 
-# whole channel at typical: settle time, decoded input and power
-channel: $(VVP) $(ARRAY)
+# whole channel at typical: settle time, decoded input, power and the model's agreement
+channel: $(VVP) $(ARRAY) deps
 	signoff sim $(CONFIG) channel --corner tt
 
-# channel offset at 0 mV, two mismatch samples at each corner (its rows are in the sign-off)
-OFFSET_CORNERS := tt,ss_cold,ss_hot,ff_hot
+# channel offset at 0 mV, two mismatch samples at the corners that the sign-off leaves out
+OFFSET_CORNERS := ss_cold,ss_hot,ff_hot
 offset: $(VVP) $(ARRAY)
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 2 --out build/signoff/offset
 
@@ -51,10 +59,10 @@ study:
 
 test: unit layout signoff
 
-unit: $(VVP)
+unit: $(VVP) deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP) $(ARRAY)
+signoff: $(VVP) $(ARRAY) deps
 	signoff run signoff/idac_array.toml
 	signoff run $(CONFIG)
 

@@ -1,9 +1,9 @@
 copdds channel wake-up and conversion
 
 * input and run length, overridden by the rows that run the channel elsewhere
-* The offset rows stop at 38 us: 160 cycles after the gate line's filter has settled.
+* The offset rows stop at 28 us: 160 cycles after dac_fast falls.
 .param vin = 0.040
-.param tstop = 46u
+.param tstop = 37.5u
 .csparam tstop = {tstop}
 
 * supplies, stimulus and device under test

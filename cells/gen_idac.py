@@ -106,9 +106,8 @@ def parent():
     return [
         "* copdds current DAC",
         HEADER,
-        "",
-        ".include idac_array.spice",
-        ".include idac_steer.spice",
+        "* The leaf cells idac_array and idac_steer come from the sign-off's netlist,",
+        "* which holds the extracted array.",
         "",
         f".subckt idac {ports}",
         f"xarray vdd ib gate {drains} idac_array",

@@ -4,7 +4,7 @@
 
 module loopctl #(
     parameter int WAIT_CYCLES = 64,
-    parameter int FAST_CYCLES = 192,
+    parameter int FAST_CYCLES = 112,
     parameter int CAPTURE_LIMIT = 512
 ) (
     input  logic        clk,

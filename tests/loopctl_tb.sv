@@ -59,7 +59,7 @@ module loopctl_tb;
     repeat (5) next_cycle();
     check(code == 16 && int_rst && !cmp_en && sel == 0, "pd high holds the reset");
 
-    // wake: 64-cycle wait, then tracking; filter bypass held to cycle 192
+    // wake: 64-cycle wait, then tracking; filter bypass held to cycle 112
     pd = 1'b0;
     cycle = 0;
     wake_cycle = -1;
@@ -72,13 +72,13 @@ module loopctl_tb;
       if (chop != previous_code[0] && cycle > 1) chop_edges++;
       previous_code[0] = chop;
       cmp = (code >= 20);
-      if (cycle == 180) check(dac_fast, "bypass still on at cycle 180");
+      if (cycle == 108) check(dac_fast, "bypass still on at cycle 108");
       if (cycle < 64 + 16 + 64) check(!captured, "no capture before the steady window can fill");
     end
     $display("loopctl_tb: wait ended at cycle %0d", wake_cycle);
     check(wake_cycle >= 64 && wake_cycle <= 67, "64-cycle wait after pd falls");
     check(cmp_en, "comparator enabled after the wait");
-    check(!dac_fast, "bypass off after cycle 192");
+    check(!dac_fast, "bypass off after cycle 112");
     check(chop_edges >= 23 && chop_edges <= 26, "chopper toggles every eighth cycle");
 
     // DWA: each selection starts where the last one ended
