@@ -1,7 +1,8 @@
 copdds channel wake-up and conversion
 
 * input and run length, overridden by the rows that run the channel elsewhere
-* The offset rows stop at 28 us: 160 cycles after dac_fast falls.
+* The default ends 256 cycles after dac_fast falls (12.1 us). The offset row stops at
+* 28 us, 160 cycles after it, and the wake rows at 20 us, 64 cycles after settling.
 .param vin = 0.040
 .param tstop = 37.5u
 .csparam tstop = {tstop}
@@ -14,10 +15,10 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 
 * options
 * Keep reltol at 1e-4. At 1e-3 runs stopped with "Timestep too small" at clock
-* edges, at 0, +95 and 40 mV; the channel note lists them. The KLU solver (set
-* in the control section) ended the two stops that remained at 1e-4: 0 mV at
-* ss_cold with mismatch sample 2 at 36.18 us, and a probed copy at tt at
-* 12.2 us (channel note).
+* edges, at 0, +95 and 40 mV, and again with the KLU solver at 40 mV and tt
+* (17.38 us); the channel note lists them. KLU (set in the control section)
+* ended the two stops that remained at 1e-4: 0 mV at ss_cold with mismatch
+* sample 2 at 36.18 us, and a probed copy at tt at 12.2 us (channel note).
 .options method=gear reltol=1e-4
 
 .control

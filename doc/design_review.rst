@@ -367,3 +367,90 @@ added a device to each side of gm1 and changed no line of the plan; it was not k
        2.3 nA per mV of int1 (offset note). Neither is fixed.
      - ``gm1_gain`` (``int1_leak_uv_per_10mv``) at four corners; row
        ``offset``, which is not met.
+
+Review of the model and sign-off runtime plan
+---------------------------------------------
+
+The plan's sections on the model and on the sign-off's runtime were reviewed
+before they were built, and five faults came back. Two more were found by
+running the landed channel at cases the project had not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - blocking
+     - The gm1 benches take an ideal 1 uA reference and ideal DAC currents,
+       so the model's step at ss_cold would be 8.70 mV and 40 mV would
+       decode as 45.99 mV against the transistors' 45.08 mV before any
+       other error. The DAC's switching error in the loop, int2's offset and
+       gm1's leak across int1 were missing.
+     - The model's gm1 runs are fed by the bias block and loaded by the real
+       DAC at the case's code. The switching error is measured with every
+       unit changing side in the DWA pattern into int1 through R_Z1. int2's
+       offset and gm1's leak across int1 are model parameters.
+     - ``model/characterise.py`` in the ``channel`` and ``model`` benches;
+       row ``model_agree`` (``channel.dc_agree_mv``) at every corner.
+   * - M2
+     - serious
+     - At decimation 512 the band edge is the output's Nyquist frequency,
+       where the CIC is 11.8 dB down. Summing the decimated bins reads 2.6 dB
+       too little white noise, so a channel at 54.7 dB would read 57.3 dB.
+     - Every in-band bin is referred to the input through the CIC's response
+       before noise is summed.
+     - ``tests/test_spectrum.py``: a synthetic stream with a known tone and
+       white noise is read within 0.3 dB, and the uncorrected sum misses it.
+   * - M3
+     - blocking
+     - The runtime table added to 261 to 276 CPU-minutes, which a machine
+       with 2 cores cannot finish inside CI's 120 minutes.
+     - dac_fast falls after 112 cycles (the gate line settled at ss_cold),
+       each long run ends with its row's window, the channel deck runs at
+       the loosest tolerance that gives the same figures, the unit mismatch
+       is a DC solve, and the model's records run in Verilator.
+     - ``doc/cpu_time.rst``, from the sign-off logs of one clean-clone
+       ``make test``; item ``ci_runtime`` while the aim is missed.
+   * - M4
+     - blocking
+     - The lock judged model agreement on a bench that the plan did not
+       have, and a separate agreement bench would repeat four transistor
+       runs.
+     - The row reads ``channel.dc_agree_mv``; the channel bench runs the
+       model at its own corner after its transistor run.
+     - ``signoff run`` reads the row from the channel bench.
+   * - M5
+     - minor
+     - A full scale set by the DAC span drives the input past +-100 mV and
+       past gm1's characterised curve, so the dynamic range reads high.
+     - Full scale is 120 mVpp on 40 mV.
+     - The ``model`` bench prints ``dr_fullscale_mvpp`` beside ``dr_db``.
+   * - M6
+     - serious
+     - The logic's wake counter stops at dac_fast's release, so a release at
+       or before the 64-cycle wait leaves the loop without tracking for good.
+     - dac_fast falls after 112 cycles, 48 after the wait.
+     - ``tests/loopctl_tb.sv`` checks the wait and the release.
+   * - M7
+     - serious
+     - Two further fixed-seed mismatch draws at tt decoded 0 mV as -0.86
+       and -1.64 mV, outside the project's two samples (+0.25 and
+       -0.75 mV), so two samples do not bound the offset's spread.
+     - None yet; the offset row is not met and its spread is not known.
+       The pending list and the datasheet give the samples and say so.
+     - Row ``offset`` (two samples at tt); ``make offset`` and
+       ``make sweep`` for more corners and samples.
+   * - M8
+     - serious
+     - The block benches that gave gm1's gain and chopping loss took ideal
+       references, while the bias block gives gm1 about 0.8 of nominal at
+       ss_cold and 1.4 at ff_hot; at ff_hot and +95 mV the channel decodes
+       74.8 mV against 79.6 mV from the DAC step alone.
+     - The model's gm1 runs are fed by the bias block and loaded by the
+       real DAC (as M1). The older benches stay for their own figures.
+     - ``model/characterise.py``; row ``model_agree`` at ff_hot.
