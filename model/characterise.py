@@ -474,8 +474,8 @@ def characterise(run, vin, seeded, temp, cpu):
                       "sunk current falls 10 % below its value at vref",
         "int2_vhi_v": "model/char/int2.sp, dc sweep of the held output at v1 = +100 mV, where the "
                       "sourced current falls 10 % below its value at vref",
-        "comp_trip_v": "model/char/int2.sp, two trans with the 10.24 MHz clock and int2 driving "
-                       "the comparator: a coarse ramp of v2 over +-30 mV, then a ramp at about "
+        "comp_trip_v": "model/char/int2.sp, two trans with the 10.24 MHz clock and int2 held in "
+                       "reset on a ramped level: a coarse ramp of v2 over +-30 mV, then a ramp at about "
                        "0.4 mV a cycle from 1 mV below that bracket; mean of v2 just before the "
                        f"rising edges either side of the first q high ({resolution * 1e3:.2f} mV apart)",
         "comp_noise_vrms": "estimate, not simulated (ngspice devices are silent in tran): twice the "

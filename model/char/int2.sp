@@ -30,7 +30,7 @@ xcomp vddc 0 int2 vref clk cmp_en q qb comp
 
 * reset level of int2, vref plus an offset that the trip search sets
 erst vrx 0 vref 0 1
-vreset vreset vrx 0
+vreset vreset vrx pwl(0 0 1 0)
 
 * output fixtures, connected only for the DC sweeps
 * The transfer holds the output at vref through a copy of it. The output sweeps hold
@@ -141,36 +141,34 @@ let int2_step_slope = slope
 let int2_step_area = area
 print int2_step_jump_v int2_step_slope int2_step_area
 * trip point, with the comparator clocked as in the loop
-* A first run ramps v1 through v0 over twice R_Z2 C2 after the reset, so v2 rises
-* smoothly from -30 to +30 mV and brackets the trip within a few mV. A second run
-* resets int2 to 1 mV below that bracket and ramps it at about 0.4 mV a clock. The
-* comparator's kickback draws a few nA from int2, so a slower ramp can stall.
+* int2 stays in reset with its input at v0, so its output follows the reset level
+* through the reset switch and the search does not depend on R_Z2 and C2. A first run
+* ramps that level from -30 to +30 mV over 24 clocks and brackets the trip within a few
+* mV. A second run starts 1 mV below the bracket and ramps at 0.4 mV a clock.
 let c2 = @c.xint2.xcint.c1[capacitance]
 let rz2 = @n.xint2.xrz.nr1[r_dc]
 let comp_hold_c = @c.xcomp.xcholdp.c1[capacitance]
 print comp_hold_c
-let amp = 30e-3/(rz2*$gm)
-let va = $v0 - amp
-let vb = $v0 + amp
 let ta = 2.5*per
 let tb = ta + 2*per
-let tc = ta + floor(2*rz2*c2/per + 0.5)*per
+let tc = ta + 24*per
 let tstop = tc + 2*per
-let ta1 = ta + 0.5n
-alter @vin1[pwl] = [ 0 $&va $&ta $&va $&tc $&vb ]
-alter @vrst[pwl] = [ 0 $vd $&ta $vd $&ta1 0 ]
+let tfine = ta + 26*per
+let fine_end = 26*0.4e-3
+alter @vin1[pwl] = [ 0 $v0 1 $v0 ]
+alter @vrst[pwl] = [ 0 $vd 1 $vd ]
+alter @vreset[pwl] = [ 0 -0.03 $&ta -0.03 $&tc 0.03 ]
 alter ven dc = $vd
 let hi = per/2 - 1n
 alter @vclk[pulse] = [ 0 $vd 0 1n 1n $&hi $&per ]
-let fine = 0.4e-3/per*c2/$gm
-let lead = 1e-3 + rz2*$gm*fine
-let tfine = ta + 26*per
+let lead = 1e-3
 set tb = "$&tb"
+set ta = "$&ta"
 set tstop = "$&tstop"
 set tfine = "$&tfine"
 set per = "$&per"
-set fine = "$&fine"
 set lead = "$&lead"
+set fine_end = "$&fine_end"
 let half = $vd/2
 set half = "$&half"
 save v(int2) v(vref) v(q)
@@ -193,11 +191,10 @@ foreach run coarse fine
   let comp_{$run}_after = v2_hi
   print comp_{$run}_q_start comp_{$run}_q_end comp_{$run}_before comp_{$run}_after
 
-  * second run: reset below the bracket, then a constant slow drive
+  * second run: start below the bracket, then a slow ramp
   let start = v2_lo - $lead
-  let drive = $v0 + $fine
-  alter vreset dc = $&start
-  alter @vin1[pwl] = [ 0 $&drive 1 $&drive ]
+  let finish = start + $fine_end
+  alter @vreset[pwl] = [ 0 $&start $ta $&start $tfine $&finish ]
   set tstop = $tfine
 end
 rusage
