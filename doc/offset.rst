@@ -3,20 +3,33 @@ Offset with mismatch
 
 The offset row (``offset`` in ``signoff/copdds.toml``, bench ``offset``) runs
 the whole channel at 0 mV with the kit's fixed-seed mismatch, two samples at
-each corner: the channel deck with ``vin = 0`` and ``tstop = 38 us``. The
-decoded offset is (mean code over the last 160 cycles - 15.5) x 10.0 mV, and
-the limit is 0.3 mV either way. The window starts 1.6 us after the logic
-releases dac_fast (cycle 192 after pd falls, 20.75 us), when the gate line
-has settled; a mean of 160 codes resolves 0.0625 mV, 4.8 times finer than the
+tt: the channel deck with ``vin = 0`` and ``tstop = 28 us``. The decoded
+offset is (mean code over the last 160 cycles - 15.5) x 10.0 mV, and the
+limit is 0.3 mV either way. The window starts when the logic releases
+dac_fast (cycle 112 after pd falls, 12.1 us), after the gate line has
+settled; a mean of 160 codes resolves 0.0625 mV, 4.8 times finer than the
 limit. The electrode carries the channel's own seeded input noise.
 
-`make offset` runs the same eight runs outside the sign-off.
+`make offset` runs the same two samples at ss_cold, ss_hot and ff_hot
+outside the sign-off. It was not run with the present timing; the table
+below gives the runs of the earlier timing at those corners.
+
+Two samples do not bound the spread. In the review of the model plan
+(design review, M7), two further fixed-seed draws at tt with the cells of
+commit 8294b4c decoded 0 mV as -0.86 and -1.64 mV, so the spread of the
+offset with mismatch is not known yet.
+
+With the present timing (dac_fast at cycle 112, 28 us, reltol 1e-4), the
+two samples at tt decode 0 mV as 0.00 mV (sample 1, mean code 15.500) and
+-0.875 mV (sample 2, mean code 15.4125), from ``signoff sim`` of the deck by
+hand before the sign-off.
 
 Runs
 ----
 
-Figures from the sign-off of commit 3dd457a (``make test`` on a clean clone,
-with the KLU solver), on the schematic with the extracted DAC array. The
+Figures from the sign-off of commit 3dd457a, with the earlier timing
+(dac_fast at cycle 192, 38 us, the last 160 cycles; ``make test`` on a clean
+clone, with the KLU solver), on the schematic with the extracted DAC array. The
 sign-off of commit f58375d (default solver) and ``make offset`` at commit
 963c586 gave the same figures, except that the ss_cold run with sample 2
 stopped there. The int1 figures are averages over the last

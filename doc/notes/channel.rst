@@ -3,8 +3,8 @@ Channel deck
 
 The ``channel`` bench runs the whole channel with the loop logic in Icarus
 through d_cosim: both supplies ramp from zero in 0.2 us, power-down is
-released at 1 us, then come the wake wait, tracking and capture, 46 us in all.
-The electrode is a DC source on 0.30 V through 10 kOhm on each side, with the
+released at 1 us, then come the wake wait, tracking and capture, 37.5 us in
+all. The electrode is a DC source on 0.30 V through 10 kOhm on each side, with the
 channel's own input noise added as a seeded piecewise-linear source
 (``benches/electrode_noise.spice``, written by
 ``benches/gen_electrode_noise.py``: held samples of 0.16 mV rms, one a clock
@@ -12,12 +12,28 @@ period, which is 7.0 uVrms over 300 Hz to 10 kHz, the tt figure of the noise
 bench). The noise keeps a noiseless loop from sitting in a pattern locked to
 the chopper period, which would bias the 256-cycle mean.
 
-The same deck runs the wake rows at +100 and -100 mV (bench ``wake``) and the
-offset rows at 0 mV with mismatch (bench ``offset``); the rows set the input
-through the parameter ``vin`` and the length of the run through ``tstop``
-(46 us, 38 us for the offset rows, whose final code is the mean of the last
-160 cycles). Power and the common-mode figures are averaged over the last
-12 us.
+The bench is a command, ``benches/channel_bench.py``. It writes the deck
+``benches/channel.sp`` with its includes inlined onto the sign-off's header and
+netlist (which hold the leaf cells, the extracted DAC array among them), runs
+it, takes the settling time and the decoded input from the code waveform with
+``benches/settle.py``, then runs the model's characterisation and the model
+at the same corner and prints the difference of the two decoded inputs as
+``dc_agree_mv``. It exits non-zero when ngspice reports an error or a stop,
+or when a figure is missing.
+
+Each run is as long as its row's window. The loop logic releases dac_fast
+112 cycles after pd falls (12.1 us), when the DAC's gate line has settled:
+bench ``dac_wake`` (a transient of the bias block and the DAC at code 20 with
+the filter bypassed) puts the DAC current within 0.1 % of its final value
+9.9 us after pd release at ss_cold, 7.8 us at tt, 7.3 us at ss_hot and 5.6 us
+at ff_hot. The channel run ends 256 cycles after the release (37.5 us), which
+resolves the decoded input to 0.04 mV. The same deck runs the wake rows at
++100 and -100 mV (bench ``wake``, 20 us, the final code over the last 64
+cycles, which start at least 1.5 us after the code has settled) and the
+offset row at 0 mV with mismatch (bench ``offset``, 28 us, the last 160
+cycles, all after the release). The rows set the input through the
+parameter ``vin`` and the length through ``tstop``. Power and the
+common-mode figures are averages over the last 12 us.
 
 Design failures
 ---------------
@@ -37,6 +53,8 @@ Runs stopped at clock edges
    New cells with the old DAC steering, 40 mV    7.862 us    49.3 ns, falling
    Previous landing at reltol 1e-4, offset row,  36.183 us   49.2 ns, falling
    0 mV at ss_cold with mismatch sample 2
+   dac_fast at 112 cycles, reltol 1e-3 with      17.385 us   1.2 ns, rising
+   KLU, 40 mV at tt
    ============================================  ==========  ==================
 
    The time step at the stop was 6.25e-21 s, the minimum step (5e-20 s at a
@@ -79,6 +97,19 @@ Runs stopped at clock edges
    sign-off of commit f58375d gave the same decoded inputs, mean codes and
    settling times with KLU, and power and common-mode figures that agree to
    the digits the documents give.
+
+Looser tolerance with KLU
+   With the KLU solver, a reltol of 1e-3 had run the channel at tt (40 mV)
+   and at ff_hot (+95 mV) to their ends with the figures of 1e-4, at 0.63
+   times the CPU. With dac_fast released after 112 cycles, the eight long runs
+   of the sign-off and two cases beside them (+95 mV at ff_hot, -95 mV at
+   ss_cold) were started at both tolerances side by side. At 1e-3 the
+   channel at tt and 40 mV stopped with "Timestep too small" at 17.385 us,
+   1.2 ns after a rising clock edge. The wake run at +100 mV and ss_cold
+   gave the same figures at both tolerances (11.207 us, 111.56 mV); the other
+   runs at 1e-3 were stopped unfinished once the tt run had failed, to free
+   the machine. The deck stays at 1e-4, so the CPU saving that the plan
+   counted on is not taken.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every

@@ -1,0 +1,176 @@
+Channel model
+=============
+
+The model is a real-number SystemVerilog description of the channel in
+``model/``, one module a block, closed through the real ``rtl/loopctl.sv``
+and compiled with Verilator. Its parameters come from block runs of the
+transistor cells at the same corner, made by ``model/characterise.py`` in the
+bench that runs the model. Nothing is read from another bench or an earlier
+run.
+
+Equations
+---------
+
+All currents are differential in the DAC's convention: the DAC puts
+i_dac = sum of (2 sel[k] - 1) I_k into int1p less int1n, and gm1's current
+i_gm(vid) is counted so that the static loop settles where i_dac = i_gm.
+
+=========  ================================================================
+Module     Computes
+=========  ================================================================
+gm1        i_gm = G(vid) (1 - k_chop) + i_os + g_leak v1 + noise, with G the
+           static curve over +-110 mV as a 45-point table (linear between
+           points)
+idac       i_dac + e0 + e1 v1 from the 31 unit currents, switched at the
+           falling clock edge
+int1       the floating branch R_Z1 + C1 carries (i_dac - i_gm) / 2, so
+           v1 = q1 / C1 + R_Z1 i_b, integrated exactly over each half period
+int2       i2 = I_max tanh(gm2 (v1 - v1_zero) / I_max) into R_Z2 + C2, a
+           first-order pole tau, output held inside its measured limits
+comp       q = 1 at the rising edge when v2 + noise exceeds the trip level
+=========  ================================================================
+
+Each clock period is integrated in two halves, because the decision falls on
+the rising edge and the DAC, int_rst and the chopper phase change on the
+falling edge. With int_rst high, both integrators are held at zero. The
+chopper itself is not modelled: gm1 carries the mean of its two phases less
+the chopping loss, and the DAC's gate-line filter is left out.
+
+Noise is generated with fixed seeds. It is an estimate sized from the noise
+bench's ``.noise`` run at the corner, because ngspice's devices are silent
+in transient: the chopped part is white at the input with its in-band
+density, the unchopped part (DAC units, DAC reference) has its own white
+level and flicker corner, and the comparator adds twice the sampled kT/C
+noise of its hold capacitors at each decision.
+
+Parameters
+----------
+
+``model/characterise.py`` runs six decks in ``model/char/`` through the
+sign-off's header and netlist, so the DAC unit array is the extracted one.
+Every gm1 run is fed by the bias block and loaded by the real DAC at the
+case's code, because gm1's gain and chopping loss follow the bias current.
+It writes ``params.txt`` and ``params_sources.txt``, which names the deck and
+analysis of every parameter.
+
+==========  =====================================================  ==========
+Deck        Gives                                                  CPU (s)
+==========  =====================================================  ==========
+dc          gm1's table in both chopper phases, gm1's leak across  21 to 25
+            int1, the unit currents, R_Z1, C1, R_Z2, C2
+mismatch    relative unit errors of one fixed-seed draw (seed 1)   2 to 3
+chop        chopping loss and chopped offset, one chopper period   29 to 38
+            at 0 mV and one at the case input
+switching   the DAC's error current and its slope against v1,      38 to 48
+            every unit steered in the DWA pattern of the case's
+            code into R_Z1 and C1
+int2        gm2, its offset, compression, pole and output limits,  21 to 38
+            and the comparator's trip level with the real clock
+noise       the chopped and unchopped densities from ``.noise``    15 to 24
+==========  =====================================================  ==========
+
+The unit currents are those of the corner's DC solve without mismatch, scaled
+by the relative errors of one draw with the kit's mismatch sections, so the
+mean unit matches the transistor channel of the same corner.
+
+Parameters of the sign-off corners, from ``signoff sim`` of bench ``model``
+(the same runs as the SNDR figures below):
+
+===========================  =====  =======  ======  ======
+Parameter                    tt     ss_cold  ss_hot  ff_hot
+===========================  =====  =======  ======  ======
+case code                    20     20       19      19
+gm1 chopping loss (%)        4.91   5.15     5.67    4.90
+gm1 leak across int1 (uS)    1.84   1.53     1.45    2.13
+mean unit current (nA)       334.4  267.9    353.0   459.7
+DAC switching error (nA)     4.89   7.93     17.3    12.3
+DAC switching slope (nA/mV)  -0.41  -0.12    -1.17   -2.18
+R_Z1 (kOhm)                  200    219      222     182
+C1 (pF)                      6.00   6.60     6.60    5.40
+gm2 (uS)                     0.891  0.690    0.809   1.272
+int2 offset on v1 (mV)       -1.55  -3.50    -1.11   +0.96
+R_Z2 (kOhm)                  858    1141     937     563
+C2 (pF)                      1.50   1.65     1.65    1.35
+int2 pole (ns)               28.5   33.9     30.9    22.5
+chopped noise (nV/rtHz)      57.9   57.6     67.1    61.2
+unchopped noise (nV/rtHz)    35.1   34.8     35.0    32.0
+its flicker corner (Hz)      1757   1690     1854    2141
+===========================  =====  =======  ======  ======
+
+Records
+-------
+
+Bench ``model`` runs ten records at each corner, each with its own seed:
+SNDR (20 mVpp at 1000.98 Hz on 40 mV), THD at 80 mVpp, six levels from
+-80 dBFS to full scale for the dynamic range, and two short runs at 0 and
+40 mV for the offset before and after capture. An SNDR record is
+(8 + 4096) x 512 clock periods; ``model/spectrum.py`` decimates the code
+with a third-order CIC by 512, skips eight output samples, and sums every
+bin from 300 Hz to 10 kHz except the tone's, each referred to the input
+through the CIC's response. Full scale is 120 mVpp on 40 mV, the largest tone
+that keeps the input within +-100 mV, and ``dr_db`` is the SNDR at -60 dBFS
+plus 60. One record takes 3 to 6 s; the whole bench takes about 40 CPU
+seconds with its Verilator build, after the characterisation's 2 to 3
+CPU-minutes.
+
+The ``channel`` bench runs the same characterisation after its transistor
+run and the model from power-down on the transistor deck's timing (rst_n at
+0.5 us, pd released at 1 us, 37.5 us), and compares the two decoded inputs
+over the last 256 cycles (``dc_agree_mv``).
+
+SNDR at ss_hot
+--------------
+
+The model misses the SNDR row at ss_hot: 52.7 dB against 55 dB, while tt,
+ss_cold and ff_hot read 57.7, 56.1 and 57.6 dB. The in-band error at ss_hot
+is deterministic. With every noise source off the record reads 52.5 dB, and
+its spectrum holds harmonics of the tone from the fifth to the eighth, which
+more comparator noise breaks up (57.0 dB with 10 mVrms a decision). Its cause
+is the two leaks across int1. gm1's M3 output conductance and the DAC's
+switching together put 1.31 uS across the floating branch at ss_hot, against
+1/R_Z1 = 4.5 uS, so the first integrator is lossy below about 30 kHz and the
+loop's shaping of its own quantisation error is weak in band. The
+sensitivities at ss_hot, each a record of the model with one change:
+
+==========================================  =========
+Change at ss_hot                            SNDR (dB)
+==========================================  =========
+none                                        52.7
+gm1's leak set to zero                      55.6
+DAC switching slope set to zero             55.0
+both set to zero                            57.6
+both doubled                                49.7
+int2 and C2 of ff_hot                       56.9
+equal DAC units                             52.7
+no int2 compression                         52.7
+==========================================  =========
+
+ss_hot is worst because its loop coefficients are smallest: alpha = 0.067
+and beta = 0.063 there, against 0.099 and 0.129 at ff_hot, where the leaks are
+larger but the loop gain in band is higher. The DAC's slope grows with
+temperature (-0.12 nA/mV at 0 C, -1.17 and -2.18 at 85 C), which points at
+leakage in the steering rather than at switched capacitance. The transistor
+channel has both leaks; it was never run with a tone, because one SNDR record
+is 2.1 million clock periods. The row stands on the pending list. A fix has
+to cut the leaks or raise the loop's gain in band at the slow, hot corner;
+none has been tried on transistors yet.
+
+Planted fault
+-------------
+
+``tests/faults/int2_zero_resistor_short.patch`` types the length of int2's
+zero resistor two decimal places off, so R_Z2 falls to a few kOhm and the
+loop loses its stabilising zero. The characterisation reads R_Z2 from the
+cell's own instance, and with the fault the model reads 13.8 dB at tt and
+25.7 dB at ss_cold (``signoff sim`` of the patched copy). Because the row
+already fails at ss_hot without the fault, the sign-off cannot count it as
+caught, so it stands on the pending list until the row is met.
+
+Design failures
+---------------
+
+Trip search through int2
+   The comparator's trip level was first found by ramping int2 through its
+   own R_Z2 and C2. With the planted fault, R_Z2 of a few kOhm left no ramp
+   and the characterisation stopped. int2 is now held in reset while its
+   reset level ramps, so the search depends on the comparator alone.
