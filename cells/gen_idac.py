@@ -8,7 +8,7 @@ UNITS = 31
 MASTER = 6
 UNIT = "w=2.1u l=17u"
 CASC = "w=8u l=1u"
-SWITCH = "w=1u l=0.3u"
+SWITCH = "w=0.22u l=0.3u"
 LOGIC_N = "w=0.3u l=0.13u"
 LOGIC_P = "w=0.5u l=0.13u"
 NOR_P = "w=1u l=0.13u"

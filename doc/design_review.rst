@@ -411,11 +411,12 @@ running the landed channel at cases the project had not run.
      - The runtime table added to 261 to 276 CPU-minutes, which a machine
        with 2 cores cannot finish inside CI's 120 minutes.
      - dac_fast falls after 112 cycles (the gate line settled at ss_cold),
-       each long run ends with its row's window, the channel deck runs at
-       the loosest tolerance that gives the same figures, the unit mismatch
-       is a DC solve, and the model's records run in Verilator.
+       each long run ends with its row's window, the unit mismatch is a DC
+       solve, and the model's records run in Verilator. The looser
+       tolerance was tried and not taken: at reltol 1e-3 with KLU the
+       channel at tt stopped at 17.385 us (channel note).
      - ``doc/cpu_time.rst``, from the sign-off logs of one clean-clone
-       ``make test``; item ``ci_runtime`` while the aim is missed.
+       ``make test``; item ``ci_runtime`` while the budget is missed.
    * - M4
      - blocking
      - The lock judged model agreement on a bench that the plan did not

@@ -43,7 +43,7 @@ Device            W/L (um)      Reason
 ================  ============  =============================================
 unit source       2.1 / 17      flicker noise, 0.37 % sigma at ss_cold
 cascode           8 / 1         low Vdsat, keeps the unit drain fixed
-switch            1 / 0.3       conducts at Vsg = 0.45 V at ss_cold
+switch            0.22 / 0.3    narrow, so its edges leak little across int1
 cascode follower  NMOS 12 / 2   weak inversion, Vgs 0.11 to 0.20 V
 gate filter       rhigh 20 k    thermal noise below the master's
 ================  ============  =============================================
@@ -237,6 +237,20 @@ Charge of the steering edges
    change of the steering cell moves the points at which the channel deck's
    Newton iterations stop (channel note), and the measured offset (offset
    record) is four times larger than this term.
+
+Steering edges leak across int1
+   With 1 um wide switches, the DAC's mean current into int1p less int1n fell
+   with int1's differential voltage v1 by 0.41 uS (tt), 0.12 uS (ss_cold),
+   1.17 uS (ss_hot) and 2.18 uS (ff_hot) in the model's switching run, which
+   made int1 a lossy integrator and held the model at 52.7 dB SNDR at ss_hot.
+   Probes on every unit at ss_hot showed that the off switch, the junctions
+   and the cascode output conductance give less than 0.09 uS of it in the
+   settled half of each cycle. The rest is charge moved at the steering edges,
+   about 5 fC per volt of v1 for each unit that changes side (10 fC/V at
+   ff_hot), nearly all of it through the switch that turns on while both
+   switches conduct. It grows with the switch's width and conductance, so it
+   rises steeply at the hot and fast corners. The switches are now 0.22 um
+   wide, which cut the slope to 0.20 uS at ss_hot and 0.58 uS at ff_hot.
 
 Cheaper steering tried for CPU time
    The NOR pairs are 310 of the channel's 630 MOS devices, and the time of a
