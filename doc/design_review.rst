@@ -455,3 +455,33 @@ running the landed channel at cases the project had not run.
      - The model's gm1 runs are fed by the bias block and loaded by the
        real DAC (as M1). The older benches stay for their own figures.
      - ``model/characterise.py``; row ``model_agree`` at ff_hot.
+
+Found while building the model
+------------------------------
+
+This fault was found by the project's own runs of the model, not by a
+reviewer. Its fix changes a size in the DAC's steering and no line of the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - blocking
+     - At ss_hot the model read 52.7 dB SNDR against 55 dB. gm1's M3 output
+       conductance and the charge that the DAC's steering edges move with
+       int1's voltage put 1.31 uS across int1 (1/R_Z1 is 4.5 uS), so the
+       first integrator was lossy in band and the loop left deterministic
+       harmonics of the tone (52.5 dB with no noise at all).
+     - Steering switches 0.22 um wide in place of 1 um: the DAC's slope fell
+       from -1.17 to -0.20 nA/mV at ss_hot and from -2.18 to -0.58 nA/mV at
+       ff_hot. gm1's leak is unchanged, so the margin at ss_hot is small.
+     - Row ``sndr`` (bench ``model``) at every corner; the channel rows on
+       transistors with the new switches; the model note's table of
+       sensitivities.

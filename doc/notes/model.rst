@@ -118,43 +118,6 @@ run and the model from power-down on the transistor deck's timing (rst_n at
 0.5 us, pd released at 1 us, 37.5 us), and compares the two decoded inputs
 over the last 256 cycles (``dc_agree_mv``).
 
-SNDR at ss_hot
---------------
-
-The model misses the SNDR row at ss_hot: 52.7 dB against 55 dB, while tt,
-ss_cold and ff_hot read 57.7, 56.1 and 57.6 dB. The in-band error at ss_hot
-is deterministic. With every noise source off the record reads 52.5 dB, and
-its spectrum holds harmonics of the tone from the fifth to the eighth, which
-more comparator noise breaks up (57.0 dB with 10 mVrms a decision). Its cause
-is the two leaks across int1. gm1's M3 output conductance and the DAC's
-switching together put 1.31 uS across the floating branch at ss_hot, against
-1/R_Z1 = 4.5 uS, so the first integrator is lossy below about 30 kHz and the
-loop's shaping of its own quantisation error is weak in band. The
-sensitivities at ss_hot, each a record of the model with one change:
-
-==========================================  =========
-Change at ss_hot                            SNDR (dB)
-==========================================  =========
-none                                        52.7
-gm1's leak set to zero                      55.6
-DAC switching slope set to zero             55.0
-both set to zero                            57.6
-both doubled                                49.7
-int2 and C2 of ff_hot                       56.9
-equal DAC units                             52.7
-no int2 compression                         52.7
-==========================================  =========
-
-ss_hot is worst because its loop coefficients are smallest: alpha = 0.067
-and beta = 0.063 there, against 0.099 and 0.129 at ff_hot, where the leaks are
-larger but the loop gain in band is higher. The DAC's slope grows with
-temperature (-0.12 nA/mV at 0 C, -1.17 and -2.18 at 85 C), which points at
-leakage in the steering rather than at switched capacitance. The transistor
-channel has both leaks; it was never run with a tone, because one SNDR record
-is 2.1 million clock periods. The row stands on the pending list. A fix has
-to cut the leaks or raise the loop's gain in band at the slow, hot corner;
-none has been tried on transistors yet.
-
 Planted fault
 -------------
 
@@ -162,9 +125,9 @@ Planted fault
 zero resistor two decimal places off, so R_Z2 falls to a few kOhm and the
 loop loses its stabilising zero. The characterisation reads R_Z2 from the
 cell's own instance, and with the fault the model reads 13.8 dB at tt and
-25.7 dB at ss_cold (``signoff sim`` of the patched copy). Because the row
-already fails at ss_hot without the fault, the sign-off cannot count it as
-caught, so it stands on the pending list until the row is met.
+25.7 dB at ss_cold (``signoff sim`` of a patched copy with the 1 um steering
+switches). The sign-off plants it in a copy and reruns the ``model`` bench at
+every corner.
 
 Design failures
 ---------------
@@ -174,3 +137,40 @@ Trip search through int2
    own R_Z2 and C2. With the planted fault, R_Z2 of a few kOhm left no ramp
    and the characterisation stopped. int2 is now held in reset while its
    reset level ramps, so the search depends on the comparator alone.
+
+Leaks across int1 at ss_hot
+   With the DAC's steering switches 1 um wide, the model missed the SNDR
+   row at ss_hot: 52.7 dB, while tt, ss_cold and ff_hot read 57.7, 56.1 and
+   57.6 dB. The in-band error was deterministic: with every noise source off
+   the record read 52.5 dB, and its spectrum held harmonics of the tone from
+   the fifth to the eighth, which more comparator noise broke up (57.0 dB
+   with 10 mVrms a decision). Its cause was two leaks across int1. gm1's M3
+   output conductance (1.45 uS) and the DAC's switching (a slope of
+   -1.17 nA/mV against v1) together put 1.31 uS across the floating branch,
+   against 1/R_Z1 = 4.5 uS, so the first integrator was lossy below about
+   30 kHz and the loop shaped its own quantisation error weakly in band.
+   ss_hot was worst because its loop coefficients are the smallest (alpha =
+   0.067 and beta = 0.063, against 0.099 and 0.129 at ff_hot, where the leaks
+   were larger). Records of the model at ss_hot with one change each:
+
+   ==========================================  =========
+   Change at ss_hot                            SNDR (dB)
+   ==========================================  =========
+   none                                        52.7
+   gm1's leak set to zero                      55.6
+   DAC switching slope set to zero             55.0
+   both set to zero                            57.6
+   both doubled                                49.7
+   int2 and C2 of ff_hot                       56.9
+   equal DAC units                             52.7
+   no int2 compression                         52.7
+   ==========================================  =========
+
+   Probes on every unit in the switching deck at ss_hot showed that 93 % of
+   the DAC's slope is charge moved at the steering edges, through the switch
+   that turns on while both conduct (DAC note). The switches are now 0.22 um
+   wide, which cut the slope to -0.20 nA/mV at ss_hot and -0.58 nA/mV at
+   ff_hot, and the model reads 55.03 dB at ss_hot (``signoff sim`` of bench
+   ``model``). That meets the row by 0.03 dB. gm1's leak is the remaining
+   term; removing it gave 2.9 dB in the table above, so a lower M3 output
+   conductance is where more margin has to come from.
