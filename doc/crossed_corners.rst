@@ -55,3 +55,8 @@ the pending list. The DAC figures are from ``dac_units`` with two mismatch sampl
 crossing (both samples given for the mismatch), on the extracted array; the
 smallest master cascode margin, 62 mV, is at fast devices with worst-case
 resistors.
+
+The DAC figures were taken with the steering switches 1 um wide and with the
+earlier transient ``dac_units``, which also gave the rise of x. The switches
+are now 0.22 um wide (DAC note) and ``dac_units`` is a DC solve; the crossings
+have not been run again since.
