@@ -1,64 +1,81 @@
 CPU time of the sign-off
 ========================
 
-Every bench ends its control section with ``rusage``, so each run log of the
-sign-off holds ngspice's total analysis time. The table gives those times in
-seconds, read from the logs of one whole ``make test`` on a clean clone with
-8 cores (commit 963c586, in which the offset row ran at tt only). Loading the
-kit's models and the netlist adds a few seconds to each run.
+The figures below come from one whole ``make test`` on a clean clone with
+8 cores, an empty HOME and CI=true, at commit 8c8b44d: 4573 s (76 minutes)
+of wall time, exit 0. For its first 19 minutes four channel runs of an
+earlier, aborted clean-clone run were still running beside it, so 12
+ngspice runs shared the 8 cores in that time; the wall time and the analysis
+times of the runs that started then are longer than on an idle machine.
 
-==========  ======  =======  ======  ======  ==================================
-Bench       tt      ss_cold  ss_hot  ff_hot  Note
-==========  ======  =======  ======  ======  ==================================
-channel     2172    2180     2099    2191    46 us at reltol 1e-4, with the logic
-wake                2118             2238    46 us, +100 and -100 mV
-offset      1847,                            38 us, 0 mV, mismatch samples 1
-            1816                             and 2
-powerdown   83      76       70      78      6 us
-noise       15      12       11      9       two .noise sweeps
-gm1_loops   59      55       37      58      real bias and DAC, six loop breaks
-bias_start  4.0     4.0      4.0     3.9
-dac_units           39-79                    each of 10 samples, in each
-                                             configuration
-==========  ======  =======  ======  ======  ==================================
+The command benches (``channel``, ``model``) print ``cpu_bench_s``, the CPU
+of the bench and every process it started. The plain decks end with
+``rusage``, whose "Total analysis time" is given for them; on a loaded
+machine it follows elapsed time more than CPU (the channel's transistor run
+at tt reads 3968 s while its whole bench, measured as CPU, took 3348 s).
 
-That ``make test`` took 44 minutes of wall time: 2 for the array's sign-off
-(DRC, LVS, extraction and ten ``dac_units`` samples) and 42 for the
-channel's, whose eight long runs (four channel, two wake, two offset) ran side
-by side. With the offset row at every corner (commit f58375d) six more offset
-runs follow them (1839 to 1939 s each), and ``make test`` took 76 minutes;
-three diagnostic channel runs ran beside it at the lowest priority, and its
-eight long runs of the first wave each took 11 to 17 % longer than in the
-run above. The aim is 30 minutes
-with room for about 50 CPU-minutes of the next part's model and agreement
-benches, so it is not met (``ci_runtime`` on the pending list). On a machine
-with 2 cores the fourteen long runs alone would take over four hours.
+===========  ======  =======  ======  ======  ==========================================
+Bench        tt      ss_cold  ss_hot  ff_hot  Note
+===========  ======  =======  ======  ======  ==========================================
+channel      3348    3356     3115    3309    CPU of the bench: 37.5 us on transistors,
+                                              then 159 to 266 s of characterisation and
+                                              the model
+wake                 1533             1599    20 us, +100 and -100 mV
+offset       2707,                            28 us, 0 mV, mismatch samples 1 and 2
+             2641
+model        228     307      233     211     CPU: characterisation (134 to 230 s), the
+                                              Verilator build and ten records
+powerdown    177     200      201     227     6 us
+noise        31      73       62      31      two .noise sweeps
+gm1_loops    154     218      94      98      real bias and DAC, six loop breaks
+bias_start   6.8     13.9     11.7    10.5
+===========  ======  =======  ======  ======  ==========================================
 
-The sign-off of commit 3dd457a, with the KLU solver in the channel deck and
-nothing else running, took 69 minutes (``make test`` on a clean clone, 4143 s
-with the array's). Its channel and wake runs took 2155 to 2291 s, the two
-offset runs of the first wave 1848 s each and the six of the second wave
-1500 to 1563 s, when they had the machine to themselves. KLU did not make the
-runs faster than the default solver.
+The planted faults rerun their rows: the model fault runs the ``model``
+bench at four corners (234 to 281 s of CPU each, 275 s of wall time for the
+faults check), and the bias fault the short ``bias_start`` bench. The DAC
+array's sign-off (DRC, LVS, extraction and ten ``dac_units`` DC solves of
+0.5 to 1.4 s) took about half a minute, and the unit tests 47 s.
 
-The times above are about half those of the previous landing's sign-off
-(4063 to 4244 s for a channel run) with the same cells and deck; the machine
-of this session is that much faster, so figures from different sessions are
-not comparable. At the previous machine's speed the two waves of long runs
-of this sign-off would take about 140 minutes.
+In all the sign-off took about 420 CPU-minutes: 219 for the four channel
+runs, 52 for the two wake runs, 89 for the two offset runs, 16 for the model,
+17 for the model fault, and about 27 for the short benches. That is twice the
+budget of 210 CPU-minutes, and the 76 minutes of wall time are above both the
+40 minutes allowed and the 30 minutes that CI aims at (``ci_runtime`` on the
+pending list). On a machine with 2 cores it would take over three hours.
+
+Why it is still long
+--------------------
+
+Three of the plan's four savings were taken. dac_fast now falls after 112
+cycles, not 192, so each long run ends its row's window earlier: the channel
+at 37.5 us (was 46), the wake runs at 20 us (was 46) and the offset runs at
+28 us (was 38). The unit mismatch is a DC solve (about 1 s a sample, was 40
+to 80 s). The model's records run in Verilator, 3 to 12 s each. The fourth,
+a looser tolerance for the channel deck, failed: at reltol 1e-3 with the KLU
+solver the channel at tt and 40 mV stopped at 17.385 us (channel note), so
+the deck stays at 1e-4 and every long run keeps its full cost.
+
+The long runs also cost more per simulated microsecond on this machine than
+the last landing's figures: the wake runs at 20 us took about 26 minutes
+each, where the previous sign-off's 46 us runs took 36 to 38. Whether the
+narrower steering switches of this landing add to that was not measured.
+Runs made on different machines are not comparable; the previous landing's
+notes already found a factor of two between two sessions' machines.
 
 Where the time goes
 -------------------
 
-A 20 us channel run at tt with ``rusage all`` (run by hand, not kept) spent
-87 % of its time in device evaluation, at 3.4 Newton iterations per time
-point. Before the loop starts (7 us) it takes about 850 time points a
-microsecond; once the DAC steers, about 2400, or 240 a clock cycle, of which
-about 200 fall within 4 ns of the two clock edges, in steps of about 7 ps:
-that is when the comparator regenerates and resets and when the units'
-steering switches. The time therefore goes with the number of MOS devices
-(630, of which the DAC's NOR steering holds 310) times the edges. Changes
-measured on runs like it (by hand, not kept), none of them taken:
+A 20 us channel run at tt with ``rusage all`` (run by hand in an earlier
+landing, not kept) spent 87 % of its time in device evaluation, at 3.4
+Newton iterations per time point. Before the loop starts (7 us) it takes
+about 850 time points a microsecond; once the DAC steers, about 2400, or 240
+a clock cycle, of which about 200 fall within 4 ns of the two clock edges, in
+steps of about 7 ps: that is when the comparator regenerates and resets and
+when the units' steering switches. The time therefore goes with the number of
+MOS devices (630, of which the DAC's NOR steering holds 310) times the
+edges. Changes measured on runs like it (by hand, not kept), none of them
+taken:
 
 - Two skewed inverters a unit in place of the NOR pair: 720 s to 467 s, but
   a pulse-length error of 29 to 262 ps over the corners (DAC note).

@@ -4,14 +4,19 @@ copdds datasheet
 copdds converts one electrode of a neural probe with a DC-coupled
 delta-delta-sigma loop. The feedback code c (0 to 31) follows the electrode
 voltage at one step per 10.24 MHz cycle, and the decoded input is
-(mean code − 15.5) × 10.0 mV. Every figure here comes from a simulation of
-the schematic (kit devices, estimated wire loads) in which the DAC unit array
-is the netlist extracted from its layout. The channel, wake, offset, noise,
-power-down, bias, loop and DAC figures are from one whole ``make test`` on a
-clean clone (``signoff run`` of both configurations) at commit 3dd457a; the
-block figures that no row judges (gm1 transconductance, int2, comp, the DAC's
-edge charge) are from ``signoff sim`` of their benches, one corner at a time.
-Nothing here is from the model, which is not built yet.
+(mean code − 15.5) × 10.0 mV. The transistor figures come from simulations
+of the schematic (kit devices, estimated wire loads) in which the DAC unit
+array is the netlist extracted from its layout; the SNDR, dynamic range, THD
+and the offsets before and after capture come from the channel model, whose
+parameters come from block runs of the same cells at each corner. The
+channel, wake, offset, noise, power-down, bias, loop, model and DAC mismatch
+figures are from one whole ``make test`` on a clean clone (``signoff run`` of
+both configurations) at commit 8c8b44d. The block figures that no row judges
+(gm1 transconductance, int2, comp, the DAC's edge charge and cascode
+margins) are from ``signoff sim`` of their benches, one corner at a time:
+the DAC's cascode margins and its pulse lengthening at ss_hot with the
+present cells, the others with the cells of commit 3dd457a, whose DAC
+steering switches were 1 um wide.
 
 Corners
 -------
@@ -66,17 +71,22 @@ Channel
 
 Bench ``channel``: both supplies ramp from zero in 0.2 us, power-down is
 released at 1 us, 40 mV through 10 kOhm with the channel's own input noise,
-46 us. Power and the int1 figures are averages over the last 12 us.
+37.5 us. The logic releases dac_fast 112 cycles after pd falls (12.1 us), and
+the final code is the mean of the 256 cycles after that. Power and the int1
+figures are averages over the last 12 us. The same bench then runs the model
+at its corner from power-down with the same timing.
 
 ========================================  ======  =======  ======  ======
 Figure                                    tt      ss_cold  ss_hot  ff_hot
 ========================================  ======  =======  ======  ======
-Decoded input (mV)                        39.53   45.08    32.81   31.25
-Mean code over the last 256 cycles        19.453  20.008   18.781  18.625
-Settling after pd release (us)            8.67    9.35     8.67    7.20
-Analog supply power (uW)                  45.9    32.9     43.3    69.7
-int1 common mode less vcm1 (mV)           -1.3    -3.3     -2.5    2.3
+Decoded input (mV)                        39.61   44.92    33.13   31.41
+Mean code over the last 256 cycles        19.461  19.992   18.813  18.641
+Settling after pd release (us)            8.67    9.35     8.67    7.30
+Analog supply power (uW)                  46.0    32.9     43.3    69.7
+int1 common mode less vcm1 (mV)           -1.1    -3.2     -2.2    2.5
 Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
+Model's decoded input (mV)                39.84   45.31    33.36   31.64
+Model less transistors (mV)               0.235   0.391    0.234   0.235
 ========================================  ======  =======  ======  ======
 
 Settling is the time from pd release until the code, averaged over one chopper
@@ -99,35 +109,109 @@ to 120.9 mV for +100 mV at 0 C, and -92.2 to -75.4 mV for -100 mV at 85 C.
 ========================  ========  =============  ============  ==============
 Run                       Corner    Settling (us)  Decoded (mV)  Band (mV)
 ========================  ========  =============  ============  ==============
-+100 mV                   ss_cold   11.11          112.5         98.9 to 120.9
--100 mV                   ff_hot    9.35           -77.58        -92.2 to -75.4
++100 mV                   ss_cold   11.50          110.94        98.9 to 120.9
+-100 mV                   ff_hot    9.35           -77.81        -92.2 to -75.4
 ========================  ========  =============  ============  ==============
 
-At -100 mV and ff_hot the decoded input is 2.2 mV inside the band: the PTAT
-step (11.9 mV at 85 C) and the larger chopping loss at ff_hot both shrink it.
+Each run lasts 20 us, and its final code is the mean of the last 64 cycles
+(resolution 0.16 mV). At -100 mV and ff_hot the decoded input is 2.4 mV
+inside the band: the PTAT step (11.9 mV at 85 C) and the larger chopping
+loss at ff_hot both shrink it.
 
 Offset
 ------
 
 Row ``offset`` runs the channel at 0 mV with the kit's fixed-seed mismatch,
-two samples at each corner, for 38 us; the final code is the mean of the
-last 160 cycles (``doc/offset.rst``). The row is not met.
+two samples at tt, for 28 us; the final code is the mean of the 160 cycles
+after dac_fast falls (``doc/offset.rst``). The row is not met. Sample 1
+decodes +0.125 mV and sample 2 -0.625 mV. Two samples do not bound the
+spread: two further draws with the previous cells decoded -0.86 and
+-1.64 mV, and the spread is not known yet. ``make offset`` runs the other
+corners; with the previous cells and timing they gave 0.00 to +0.25 mV
+(sample 1) and -0.75 to -1.00 mV (sample 2) at every corner.
 
-========  ==========================  ==========================
-Corner    Sample 1: decoded (mV)      Sample 2: decoded (mV)
-========  ==========================  ==========================
-tt        +0.25                       -0.75
-ss_cold   0.00                        -0.75
-ss_hot    0.00                        -1.00
-ff_hot    +0.25                       -0.75
-========  ==========================  ==========================
-
-The DAC's steering edges add 0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and
-0.06 mV (ff_hot) to every sample (bench ``dac_edges``, DAC note); the rest
+With the previous 1 um steering switches, the DAC's steering edges added
+0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and 0.06 mV (ff_hot) to every sample
+(bench ``dac_edges``, DAC note); the rest
 differs between samples. The offset record gives what was ruled out, the
 one fix tried (a cascode on gm1's M3, not kept), and where the error comes
 from: int2's input offset, held on int1, turned into current by gm1's M3
 output conductance and by the DAC's switching.
+
+Model
+-----
+
+The SNDR, dynamic range and THD come from the channel model
+(``doc/notes/model.rst``), a real-number SystemVerilog description whose
+parameters come from block runs of the transistor cells at each corner, made
+by the bench that runs it (bench ``model``). The model's noise is an estimate sized from
+the noise bench's ``.noise`` run at the corner. SNDR is taken over 300 Hz to
+10 kHz after a third-order CIC decimating by 512, with every in-band bin
+referred to the input through the CIC's response. Full scale is 120 mVpp on
+40 mV, the largest tone that keeps the input within +-100 mV.
+
+==============================================  ======  =======  ======  ======
+Figure (model)                                  tt      ss_cold  ss_hot  ff_hot
+==============================================  ======  =======  ======  ======
+SNDR, 20 mVpp 1 kHz on 40 mV (dB)               57.98   56.27    55.03   58.41
+Dynamic range (dB)                              74.56   74.88    74.01   74.72
+THD, 80 mVpp 1 kHz on 40 mV (%)                 0.031   0.029    0.021   0.010
+SNDR at -80 dBFS (dB)                           -5.4    -5.2     -6.1    -5.4
+SNDR at -60 dBFS (dB)                           14.6    14.9     14.0    14.7
+SNDR at -40 dBFS (dB)                           34.7    33.9     34.2    34.9
+SNDR at -20 dBFS (dB)                           53.2    52.4     51.9    54.5
+SNDR at -6 dBFS (dB)                            67.5    67.1     67.0    68.4
+SNDR at full scale (dB)                         64.7    64.5     68.1    71.0
+Offset before capture, 0 mV input (mV)          +5      -5       +5      +5
+Offset after capture, 0 mV input (mV)           -5.08   +4.76    -5.12   -5.01
+Offset before capture, 40 mV input (mV)         35      45       35      35
+Offset after capture, 40 mV input (mV)          +4.88   +0.28    -1.61   -3.38
+==============================================  ======  =======  ======  ======
+
+The dynamic range is the SNDR at -60 dBFS plus 60 dB, the level at which the
+low-level SNDR would reach 0 dB. The SNDR at ss_hot meets the specification's
+55 dB by 0.03 dB; the model note gives what limits it (gm1's output
+conductance across int1) and what was changed to reach it (the DAC's
+steering switches).
+
+Before capture, the offset is the captured code decoded, (offset_code -
+15.5) x 10.0 mV, so it moves in whole steps. After capture, OUT-ACC is reset
+to mid-range (128) at the captured code, and the residual offset is OUT-ACC's
+mean afterwards less 128, times 10.0 mV. The two add up to the decoded input:
+the capture takes the rounded 16-cycle mean, which is one of the two codes
+that the loop dithers between, so the residual is up to half a step either
+way.
+
+The model's parameters at each corner, each from the deck and analysis that
+``params_sources.txt`` of the run names:
+
+===========================  =========  =========  =========  =========
+Parameter                    tt         ss_cold    ss_hot     ff_hot
+===========================  =========  =========  =========  =========
+case code                    20         20         19         19
+gm1 chopping loss (%)        4.92       5.06       5.67       4.90
+gm1 leak across int1 (uS)    1.84       1.53       1.45       2.13
+mean unit current (nA)       334.4      267.9      352.9      459.7
+DAC switching error (nA)     2.84       8.05       7.61       3.90
+DAC switching slope (nA/mV)  -0.087     -0.056     -0.195     -0.584
+R_Z1 (kOhm)                  200        219        222        182
+C1 (pF)                      6.00       6.60       6.60       5.40
+gm2 (uS)                     0.891      0.690      0.809      1.272
+int2 offset on v1 (mV)       -1.55      -3.50      -1.11      +0.96
+int2 current limit (nA)      1046       487        1574       1512
+R_Z2 (kOhm)                  858        1141       937        563
+C2 (pF)                      1.50       1.65       1.65       1.35
+int2 pole (ns)               28.5       33.9       30.9       22.5
+int2 output limits (mV)      -270/+258  -288/+294  -279/+224  -240/+198
+comparator trip (mV)         +0.06      -0.08      +0.21      +0.08
+comparator noise (mVrms)     1.77       1.61       1.85       2.04
+chopped noise (nV/rtHz)      57.9       57.6       67.2       61.2
+unchopped noise (nV/rtHz)    35.1       34.8       35.0       32.0
+its flicker corner (Hz)      1757       1690       1854       2141
+===========================  =========  =========  =========  =========
+
+The decoded input of the model agrees with the transistor channel within the
+figures of the channel table above (``dc_agree_mv``).
 
 Noise and power-down
 --------------------
@@ -185,7 +269,8 @@ DAC
 The DAC has 31 cascoded PMOS unit sources of 2.1/17 um and a master of six
 such units, drawn as the cell ``idac_array`` from the kit's PCells, and a
 schematic cell ``idac_steer`` with the cascodes, their bias, the gate line
-and the make-before-break steering. The array is 98.0 by 77.9 um (7634 um2)
+and the make-before-break steering, whose switches are 0.22 by 0.3 um. The
+array is 98.0 by 77.9 um (7634 um2)
 and holds the 37 sources in a common-centroid letter map of 5 rows by 15,
 with a ring of dummies and the master placed point-symmetric about the
 centre. It is clean in DRC and matches its schematic in LVS
@@ -194,14 +279,16 @@ centre. It is clean in DRC and matches its schematic in LVS
 ========================================  =========================================
 Figure                                    Value
 ========================================  =========================================
-Unit mismatch, ss_cold, extracted array   0.37 % (mean of 10 samples, limit 1.0 %)
+Unit mismatch, ss_cold, extracted array   0.37 % (mean of 10 DC solves, limit 1.0 %)
 Unit current, ss_cold                     268 nA
 Unit-to-master ratio                      0.9967 to 1.0013 over corners and samples
-Master cascode Vds less Vdsat             71 to 145 mV over corners
-Rise of a unit's cascode drain at a       6 to 24 mV
-sel edge
-Pulse lengthening by a unit's two edges   6.0 (tt), 141.6 (ss_cold), 105.5 (ss_hot),
-(``dac_edges``)                           39.7 ps (ff_hot)
+Cascode Vds less Vdsat, the smaller of    112 (tt), 81 (ss_cold), 73 (ss_hot),
+master and unit                           71 mV (ff_hot)
+DAC error current against v1 in the       -0.09 (tt), -0.06 (ss_cold), -0.20 (ss_hot),
+switching pattern (model run)             -0.58 nA/mV (ff_hot)
+Pulse lengthening by a unit's two edges   101.9 ps (ss_hot); with the 1 um switches
+(``dac_edges``)                           6.0 (tt), 141.6 (ss_cold), 105.5 (ss_hot),
+                                          39.7 ps (ff_hot)
 ========================================  =========================================
 
 .. image:: plots/idac_array.png

@@ -20,9 +20,14 @@ commit 8294b4c decoded 0 mV as -0.86 and -1.64 mV, so the spread of the
 offset with mismatch is not known yet.
 
 With the present timing (dac_fast at cycle 112, 28 us, reltol 1e-4), the
-two samples at tt decode 0 mV as 0.00 mV (sample 1, mean code 15.500) and
--0.875 mV (sample 2, mean code 15.4125), from ``signoff sim`` of the deck by
-hand before the sign-off.
+sign-off of commit 8c8b44d (``make test`` on a clean clone) decodes 0 mV as
++0.125 mV (sample 1, mean code 15.5125) and -0.625 mV (sample 2, mean code
+15.4375) at tt. The same deck with the 1 um steering switches of the
+previous cells, run by ``signoff sim`` before that commit, gave 0.00 and
+-0.875 mV. The narrower switches cut the DAC's leak across int1 (from
+-0.41 to -0.09 nA/mV at tt in the model's switching run), one of the two
+leaks named below, and sample 2 moved by +0.25 mV. The row is still not
+met.
 
 Runs
 ----

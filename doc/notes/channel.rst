@@ -127,11 +127,9 @@ Code divided by a ramping supply
    every clock edge, as the logic's reset sets them.
 
 CPU time
-   One 46 us run of this deck took 2099 to 2238 s in the sign-off of commit
-   963c586 (4063 to 4244 s in the previous landing's, on a slower machine),
-   against 10 minutes for the first landing at reltol 1e-3, and 2155 to
-   2291 s with KLU in the sign-off of commit 3dd457a. The cells hold
-   630 MOS devices against 410, and the make-before-break steering of the DAC
-   holds 310 of them: a 16 us run took 1120 s with it and 681 s with the old
-   two-inverter steering (both at reltol 1e-4, same other cells, previous
-   machine). ``doc/cpu_time.rst`` has where the time goes and what was tried.
+   In the sign-off of commit 8c8b44d one 37.5 us run with its block runs and
+   model took 52 to 56 CPU-minutes (``cpu_bench_s``), more per simulated
+   microsecond than the 46 us runs of earlier landings (2099 to 2291 s in the
+   sign-offs of commits 963c586 and 3dd457a), on another machine and with
+   the narrower steering switches; which of the two adds how much was not
+   measured. ``doc/cpu_time.rst`` has where the time goes and what was tried.

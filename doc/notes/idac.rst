@@ -127,11 +127,17 @@ Results
 -------
 
 ``signoff run signoff/idac_array.toml`` passes DRC, LVS (37 devices and 35 ports)
-and the mismatch row. The ten fixed-seed samples of ``dac_units`` at ss_cold on the
-extracted array gave unit_sigma_pct from 0.275 to 0.447, a mean of 0.367 % against
-the specification's 1.0 %.
+and the mismatch row. ``dac_units`` is now a DC solve: every unit is steered to
+int1p, both int1 nodes are held at 0.35 V, and each unit's current is read from its
+cascode, about 1 s a sample. In the sign-off of commit 8c8b44d its ten fixed-seed
+samples at ss_cold on the extracted array gave a mean of 0.367 % against the
+specification's 1.0 %. The transient version that it replaced, which stepped one
+unit a microsecond, gave 0.275 to 0.447 %, also a mean of 0.367 %, at 40 to 80 s a
+sample.
 
-Bench ``dac_units`` without mismatch on the extracted array:
+Bench ``dac_units`` as a transient, before the DC solve and with the 1 um
+switches, without mismatch on the extracted array (``x_float_mv`` and ``x_dip_mv``
+are now given by ``dac_edges`` alone):
 
 =========  ======  ==========  =======  ==========  ========
 Corner     iu_na   unit_ratio  step_mv  x_float_mv  x_dip_mv

@@ -73,29 +73,33 @@ The unit currents are those of the corner's DC solve without mismatch, scaled
 by the relative errors of one draw with the kit's mismatch sections, so the
 mean unit matches the transistor channel of the same corner.
 
-Parameters of the sign-off corners, from ``signoff sim`` of bench ``model``
-(the same runs as the SNDR figures below):
+Parameters of the sign-off corners, from bench ``model`` in the sign-off of
+one clean-clone ``make test`` at commit 8c8b44d:
 
-===========================  =====  =======  ======  ======
-Parameter                    tt     ss_cold  ss_hot  ff_hot
-===========================  =====  =======  ======  ======
-case code                    20     20       19      19
-gm1 chopping loss (%)        4.91   5.15     5.67    4.90
-gm1 leak across int1 (uS)    1.84   1.53     1.45    2.13
-mean unit current (nA)       334.4  267.9    353.0   459.7
-DAC switching error (nA)     4.89   7.93     17.3    12.3
-DAC switching slope (nA/mV)  -0.41  -0.12    -1.17   -2.18
-R_Z1 (kOhm)                  200    219      222     182
-C1 (pF)                      6.00   6.60     6.60    5.40
-gm2 (uS)                     0.891  0.690    0.809   1.272
-int2 offset on v1 (mV)       -1.55  -3.50    -1.11   +0.96
-R_Z2 (kOhm)                  858    1141     937     563
-C2 (pF)                      1.50   1.65     1.65    1.35
-int2 pole (ns)               28.5   33.9     30.9    22.5
-chopped noise (nV/rtHz)      57.9   57.6     67.1    61.2
-unchopped noise (nV/rtHz)    35.1   34.8     35.0    32.0
-its flicker corner (Hz)      1757   1690     1854    2141
-===========================  =====  =======  ======  ======
+===========================  =========  =========  =========  =========
+Parameter                    tt         ss_cold    ss_hot     ff_hot
+===========================  =========  =========  =========  =========
+case code                    20         20         19         19
+gm1 chopping loss (%)        4.92       5.06       5.67       4.90
+gm1 leak across int1 (uS)    1.84       1.53       1.45       2.13
+mean unit current (nA)       334.4      267.9      352.9      459.7
+DAC switching error (nA)     2.84       8.05       7.61       3.90
+DAC switching slope (nA/mV)  -0.087     -0.056     -0.195     -0.584
+R_Z1 (kOhm)                  200        219        222        182
+C1 (pF)                      6.00       6.60       6.60       5.40
+gm2 (uS)                     0.891      0.690      0.809      1.272
+int2 offset on v1 (mV)       -1.55      -3.50      -1.11      +0.96
+int2 current limit (nA)      1046       487        1574       1512
+R_Z2 (kOhm)                  858        1141       937        563
+C2 (pF)                      1.50       1.65       1.65       1.35
+int2 pole (ns)               28.5       33.9       30.9       22.5
+int2 output limits (mV)      -270/+258  -288/+294  -279/+224  -240/+198
+comparator trip (mV)         +0.06      -0.08      +0.21      +0.08
+comparator noise (mVrms)     1.77       1.61       1.85       2.04
+chopped noise (nV/rtHz)      57.9       57.6       67.2       61.2
+unchopped noise (nV/rtHz)    35.1       34.8       35.0       32.0
+its flicker corner (Hz)      1757       1690       1854       2141
+===========================  =========  =========  =========  =========
 
 Records
 -------
@@ -109,14 +113,18 @@ with a third-order CIC by 512, skips eight output samples, and sums every
 bin from 300 Hz to 10 kHz except the tone's, each referred to the input
 through the CIC's response. Full scale is 120 mVpp on 40 mV, the largest tone
 that keeps the input within +-100 mV, and ``dr_db`` is the SNDR at -60 dBFS
-plus 60. One record takes 3 to 6 s; the whole bench takes about 40 CPU
-seconds with its Verilator build, after the characterisation's 2 to 3
-CPU-minutes.
+plus 60. One record takes 3 to 12 s. In the sign-off of commit 8c8b44d the
+whole bench took 211 to 307 CPU seconds a corner, 134 to 230 of them the
+characterisation.
 
 The ``channel`` bench runs the same characterisation after its transistor
 run and the model from power-down on the transistor deck's timing (rst_n at
 0.5 us, pd released at 1 us, 37.5 us), and compares the two decoded inputs
-over the last 256 cycles (``dc_agree_mv``).
+over the last 256 cycles (``dc_agree_mv``). In the sign-off of commit
+8c8b44d the model read 0.23 to 0.39 mV above the transistors at every
+corner (39.84 against 39.61 mV at tt, 45.31 against 44.92 at ss_cold, 33.36
+against 33.13 at ss_hot, 31.64 against 31.41 at ff_hot), against the row's
+1 mV.
 
 Planted fault
 -------------
@@ -124,10 +132,9 @@ Planted fault
 ``tests/faults/int2_zero_resistor_short.patch`` types the length of int2's
 zero resistor two decimal places off, so R_Z2 falls to a few kOhm and the
 loop loses its stabilising zero. The characterisation reads R_Z2 from the
-cell's own instance, and with the fault the model reads 13.8 dB at tt and
-25.7 dB at ss_cold (``signoff sim`` of a patched copy with the 1 um steering
-switches). The sign-off plants it in a copy and reruns the ``model`` bench at
-every corner.
+cell's own instance. The sign-off plants it in a copy and reruns the
+``model`` bench at every corner; in the sign-off of commit 8c8b44d the model
+read 10.8 to 26.1 dB with the fault, and the fault was caught.
 
 Design failures
 ---------------

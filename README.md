@@ -24,78 +24,89 @@ input is (mean code − 15.5) × 10.0 mV.
 
 ## Results
 
-Every figure below is from a simulation of the schematic: hand-written SPICE on
-the kit's devices with estimated wire loads, in which the DAC unit array is the
-netlist extracted from its drawn layout. All come from one whole `make test`
+The transistor figures are from simulations of the schematic: hand-written
+SPICE on the kit's devices with estimated wire loads, in which the DAC unit
+array is the netlist extracted from its drawn layout. The model figures are
+from the real-number model of the channel, whose parameters come from block
+runs of those cells at the same corner. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit 3dd457a. The noise figure is an estimate from
+`signoff/copdds.toml`) at commit 8c8b44d. The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
-periodic noise analysis. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C),
-ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+periodic noise analysis, and the model's noise is sized from it. Corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
+(1.32 V, 85 C).
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|---|
-| Decoded input for 40 mV, whole channel (mV) | 39.53 | 45.08 | 32.81 | 31.25 | 38 to 42 at tt, 30 to 50 | `channel` |
-| Wake settling after pd release (us) | 8.67 | 9.35 | 8.67 | 7.20 | at most 20 | `channel` |
-| Analog supply power in conversion (uW) | 45.9 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
-| Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | 7.2 | 7.2 | 8.4 | 7.7 | at most 9 | `noise` |
-| Power-down current (uA) | 0.013 | 0.005 | 0.034 | 0.24 | at most 1 | `powerdown` |
-| Bias start-up after pd release (us) | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
-| Bias start-up after a 50 us supply ramp (us) | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
-| Follower loop phase margin (deg) | 72 | 70 | 74 | 75 | at least 60 | `gm1_loops` |
-| Common-mode loop phase margin (deg) | 98 | 98 | 100 | 94 | at least 60 | `gm1_loops` |
-| Wake into +100 mV: settling (us), decoded (mV) | | 11.11, 112.5 | | | at most 20; 98.9 to 120.9 | `wake` |
-| Wake into -100 mV: settling (us), decoded (mV) | | | | 9.35, -77.58 | at most 20; -92.2 to -75.4 | `wake` |
-| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | +0.25, -0.75 | 0.00, -0.75 | 0.00, -1.00 | +0.25, -0.75 | -0.3 to 0.3 | `offset` |
+| Figure | Source | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| SNDR, 20 mVpp 1 kHz on 40 mV (dB) | model | 57.98 | 56.27 | 55.03 | 58.41 | at least 55 | `model` |
+| Dynamic range (dB) | model | 74.56 | 74.88 | 74.01 | 74.72 | at least 68 (stretch) | `model` |
+| THD, 80 mVpp 1 kHz on 40 mV (%) | model | 0.031 | 0.029 | 0.021 | 0.010 | at most 1 (stretch) | `model` |
+| Decoded 40 mV, model less transistors (mV) | model and schematic | 0.235 | 0.391 | 0.234 | 0.235 | at most 1 | `channel` |
+| Decoded input for 40 mV, whole channel (mV) | schematic | 39.61 | 44.92 | 33.13 | 31.41 | 38 to 42 at tt, 30 to 50 | `channel` |
+| Wake settling after pd release (us) | schematic | 8.67 | 9.35 | 8.67 | 7.30 | at most 20 | `channel` |
+| Analog supply power in conversion (uW) | schematic | 46.0 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
+| Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | schematic | 7.2 | 7.2 | 8.4 | 7.7 | at most 9 | `noise` |
+| Power-down current (uA) | schematic | 0.013 | 0.005 | 0.035 | 0.24 | at most 1 | `powerdown` |
+| Bias start-up after pd release (us) | schematic | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
+| Bias start-up after a 50 us supply ramp (us) | schematic | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
+| Follower loop phase margin (deg) | schematic | 72 | 70 | 74 | 76 | at least 60 | `gm1_loops` |
+| Common-mode loop phase margin (deg) | schematic | 98 | 100 | 99 | 97 | at least 60 | `gm1_loops` |
+| Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.50, 110.94 | | | at most 20; 98.9 to 120.9 | `wake` |
+| Wake into -100 mV: settling (us), decoded (mV) | schematic | | | | 9.35, -77.81 | at most 20; -92.2 to -75.4 | `wake` |
+| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | schematic | +0.125, -0.625 | | | | -0.3 to 0.3 | `offset` |
 
 The DAC unit mismatch at ss_cold, the spread of the 31 unit currents about
-their mean, is 0.37 % as the mean of ten fixed-seed samples of
-`dac_units` on the extracted array (limit 1.0 %); the array is 98.0 by 77.9 um
-and clean in DRC and LVS.
+their mean, is 0.37 % as the mean of ten fixed-seed samples of `dac_units`
+(a DC solve) on the extracted array (limit 1.0 %); the array is 98.0 by
+77.9 um and clean in DRC and LVS. The model's offset before and after
+capture is in the datasheet.
 
-The offset row is not met. Its second mismatch sample decodes 0 mV as -0.75 to
--1.0 mV at every corner. The row stands on the pending list with its figures.
-Its cause is not found yet. The offset record in `doc/offset.rst` gives what was
-ruled out and what was tried. It also shows where the error comes from. int1 holds
-int2's input offset, about 10 mV either way. Two leaks turn that into input
-offset: gm1's M3 output conductance and the DAC's switching. Since this landing the
-channel deck runs with ngspice's KLU solver. All fourteen channel, wake and
-offset runs reached their end (channel note in `doc/notes/channel.rst`).
+The SNDR at ss_hot meets its row by 0.03 dB. Two leaks across the first
+integrator, gm1's output conductance and the charge that the DAC's steering
+edges move with int1's voltage, set it; the steering switches were narrowed
+to 0.22 um to cut the second (model note in `doc/notes/model.rst`).
+
+The offset row is not met. Its second mismatch sample decodes 0 mV as
+-0.625 mV at tt, and the spread over more samples is not known yet (two
+further draws gave -0.86 and -1.64 mV with the previous cells). The offset
+record in `doc/offset.rst` gives where the error comes from: int2's input
+offset, held on int1, turned into input offset by the same two leaks.
 
 ![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
 
-The plot shows the feedback code of the `channel` run at tt of the sign-off at
-commit f58375d, whose channel figures this sign-off repeated to the digits given here,
+The plot shows the feedback code of the `channel` run at tt of that sign-off
 and its 16-cycle mean; `doc/plots/plot_wake.py` (which needs matplotlib)
 generated it from that run's `code.txt`. The datasheet in `doc/datasheet.rst`
-gives the block figures, and `signoff/pending` lists every row and part that
-is not met or not built yet.
+gives the block figures and the model's parameters, and `signoff/pending`
+lists every row and part that is not met or not built yet.
 
 ## Using it
 
-You need the machine's tools on PATH: ngspice 45, Icarus Verilog, KLayout with
-the IHP kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
+You need the machine's tools on PATH: ngspice 45, Icarus Verilog, Verilator,
+KLayout with the IHP kit under `$PDK_ROOT`, Python 3, and `signoff`, the
 project's sign-off command. `signoff` is a tool that the project needs and does
 not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The make targets install the Python packages they import (NumPy and pytest)
+with pip when they are missing.
 
 ```
-make          # builds the logic for co-simulation and runs the channel at typical
+make          # draws the DAC array, then runs the model at typical: block runs, SNDR, DR, THD
+make channel  # the whole channel on transistors at typical, and its agreement with the model
 make layout   # draws the DAC unit array into build/gds/idac_array.gds
 make test     # runs the project's tests, draws the array, then signs off both configurations
-make offset   # the offset row's runs alone: 0 mV, two mismatch samples at each corner
+make offset   # the offset row's runs at ss_cold, ss_hot and ff_hot: 0 mV, two mismatch samples
 make crossed  # each block's shortest bench at the crossed corners
 make sweep    # more inputs and more mismatch samples at typical
 ```
 
-One whole-channel run takes about 36 minutes of one core at reltol 1e-4 on
-the machine of this landing. `make test` signs off `signoff/idac_array.toml`
-(about 2 minutes of wall time on 8 cores) and then `signoff/copdds.toml`,
-whose fourteen channel, wake and offset runs fill the 8 cores twice, so it
-took 76 minutes, against the 30 minutes that CI aims at
-(`doc/cpu_time.rst`). The crossed-corner and sweep targets are not part of
-CI; their results are recorded in `doc/crossed_corners.rst`. `make study`
-runs the loop study alone.
+`make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
+whole-channel run with its block runs and model takes 52 to 56 CPU-minutes on
+the machine of this landing.
+`make test` took 76 minutes on 8 cores and about 420 CPU-minutes, against
+the 30 minutes that CI aims at (`doc/cpu_time.rst`). The crossed-corner and
+sweep targets are not part of CI; their results are recorded in
+`doc/crossed_corners.rst`. `make study` runs the loop study alone.
 
 ## Files
 
@@ -105,7 +116,7 @@ runs the loop study alone.
 | `benches/` | ngspice testbenches, the settle measure, the electrode noise and its generator, the crossed-corner configuration |
 | `rtl/` | `loopctl.sv` and its d_cosim wrapper |
 | `layout/` | `idac_array.py`, the KLayout script that draws the DAC unit array |
-| `model/` | the loop study |
+| `model/` | the loop study, the real-number model and its Verilator runner, the block characterisation and its decks, the CIC and FFT script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | datasheet, design review, design notes, offset and crossed-corner records, CPU times, plots |
-| `tests/` | the project's tests, planted faults |
+| `tests/` | the project's tests, their cases, planted faults |
