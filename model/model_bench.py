@@ -2,7 +2,6 @@
 """Model bench: SNDR, dynamic range, THD and offsets of the channel model at one corner."""
 
 import argparse
-import importlib.util
 import math
 import os
 import resource
@@ -11,8 +10,6 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_model  # noqa: E402
@@ -23,7 +20,6 @@ TONE_HZ = 1000.9765625
 SKIP = 8
 POINTS = 4096
 RECORD_CYCLES = (SKIP + POINTS) * 512
-OUTPUT_HZ = 20e3
 OFFSET_CYCLES = 4096
 FULL_SCALE_VPP = 0.120
 LEVELS_DBFS = (-80, -60, -40, -20, -6, 0)
@@ -40,20 +36,6 @@ def report(text):
 
 def level_name(level):
     return f"sndr_{'m' if level < 0 else ''}{abs(level)}_dbfs"
-
-
-def load_spectrum():
-    """Import the CIC and FFT script from model/, never from elsewhere on the path."""
-    path = ROOT / "model" / "spectrum.py"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    spec = importlib.util.spec_from_file_location("spectrum", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    for name in ("read_stream", "decimate", "analyse"):
-        if not callable(getattr(module, name, None)):
-            raise BenchError(f"{path} has no function {name}")
-    return module
 
 
 def characterise(params):
@@ -89,26 +71,11 @@ def run_one(binary, params, folder, spectrum, seed, name, tone_vpp, vin_dc, cycl
     result = {"summary": summary}
     if tone_vpp > 0:
         decimated = spectrum.decimate(spectrum.read_stream(stream))
-        result["decimated"] = decimated
         result["figures"] = spectrum.analyse(decimated, TONE_HZ, SKIP)
         if name != "sndr":
             stream.unlink()
     report(f"{name}: {cycles} cycles in {seconds:.1f} s")
     return result
-
-
-def write_spectrum(path, decimated, tone_mv):
-    """Write the decimated output spectrum of a record in dB against full scale."""
-    record = np.asarray(decimated, dtype=float)[SKIP:SKIP + POINTS]
-    magnitude = np.abs(np.fft.rfft(record - record.mean()))
-    tone = round(TONE_HZ * POINTS / OUTPUT_HZ)
-    full_scale_mv = FULL_SCALE_VPP / 2 * 1e3
-    scale = tone_mv / full_scale_mv / magnitude[tone]
-    lines = ["frequency_hz,level_dbfs"]
-    for index in range(1, magnitude.size):
-        level = 20 * math.log10(max(magnitude[index] * scale, 1e-12))
-        lines.append(f"{index * OUTPUT_HZ / POINTS:.4f},{level:.2f}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(results):
@@ -145,7 +112,7 @@ def main():
             raise BenchError("SIGNOFF_DIR is not set")
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        spectrum = load_spectrum()
+        spectrum = run_model.spectrum
 
         # parameters of this corner
         if args.params:
@@ -169,7 +136,7 @@ def main():
 
         values = figures(results)
         csv = folder / "model_spectrum.csv"
-        write_spectrum(csv, results["sndr"]["decimated"], results["sndr"]["figures"]["tone_mv"])
+        spectrum.write_spectrum(csv, results["sndr"]["figures"])
         report(f"wrote {csv}")
     except (BenchError, run_model.ModelError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import spectrum
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / name for name in (
     "model_params.sv", "gm1.sv", "idac.sv", "int1.sv", "int2.sv", "comp.sv",
@@ -20,7 +22,6 @@ PERIOD = 1 / 10.24e6
 MID_CODE = 15.5
 STEP_MV = 10.0
 TONE_HZ = 1000.9765625
-HEADER = re.compile(r"# copdds code stream fs_hz=10240000 cycles=(\d+)")
 SUMMARY = {"cycles": int, "captured": int, "offset_code": int, "capture_cycle": int,
            "out_acc_mean": float}
 
@@ -92,24 +93,11 @@ def run_record(binary, params, stream, cycles, vin_dc, tone_vpp=0.0, tone_hz=TON
 
 
 def read_codes(path):
-    """Read a code stream file and check its header and length."""
-    path = Path(path)
+    """Read a code stream file with the CIC script's reader, which checks header and length."""
     try:
-        header, _, body = path.read_text().partition("\n")
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error.strerror}") from None
-    match = HEADER.fullmatch(header)
-    if not match:
-        raise ModelError(f"{path}: bad header {header[:60]!r}")
-    try:
-        codes = np.array(body.split(), dtype=int)
-    except ValueError:
-        raise ModelError(f"{path}: a code is not an integer") from None
-    if codes.size != int(match.group(1)):
-        raise ModelError(f"{path}: header says {match.group(1)} codes, file holds {codes.size}")
-    if codes.size and (codes.min() < 0 or codes.max() > 31):
-        raise ModelError(f"{path}: a code lies outside 0 to 31")
-    return codes
+        return spectrum.read_stream(path)
+    except spectrum.SpectrumError as error:
+        raise ModelError(str(error)) from None
 
 
 def bench_cycles(tstop_s):
