@@ -23,6 +23,13 @@ module loopctl #(
     output logic        ovr
 );
 
+  // refuse a bypass release at or before the end of the wait
+  // The wake counter stops at the release, so a release before the wait's end leaves the
+  // code held at 16 forever. Icarus takes only a single string in an elaboration task.
+  if (FAST_CYCLES <= WAIT_CYCLES) begin : g_release_after_wait
+    $fatal(1, "loopctl: FAST_CYCLES must exceed WAIT_CYCLES");
+  end
+
   // power-down synchroniser, reset into power-down
   logic pd_meta, pd_sync;
   always_ff @(negedge clk or negedge rst_n) begin
