@@ -6,7 +6,7 @@ VVP := build/rtl/loopctl
 ARRAY := build/gds/idac_array.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all model deps logic layout channel study test unit signoff offset crossed sweep clean
+.PHONY: all model deps logic layout channel study test unit signoff offset crossed sweep plots clean
 
 all: model
 
@@ -56,6 +56,16 @@ sweep: $(VVP) $(ARRAY)
 
 study:
 	$(PYTHON) model/loop_study.py
+
+# datasheet plots from the runs of the last sign-off
+RUNS := build/signoff/copdds/spec
+CORNERS := tt ss_cold ss_hot ff_hot
+plots: $(ARRAY)
+	$(PYTHON) doc/plots/plot_spectrum.py $(RUNS)/model/tt/model_spectrum.csv doc/plots/model_spectrum_tt.png
+	$(PYTHON) doc/plots/plot_sndr_level.py $(foreach c,$(CORNERS),$(c)=$(RUNS)/model/$(c)/command.log) \
+	  doc/plots/model_sndr_level.png
+	$(PYTHON) doc/plots/plot_wake.py $(RUNS)/channel/tt/code.txt doc/plots/wake_tt.png
+	$(KLAYOUT) -r doc/plots/plot_idac_array.py
 
 test: unit layout signoff
 

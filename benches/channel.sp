@@ -15,16 +15,16 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 
 * options
 * Keep reltol at 1e-4. At 1e-3 runs stopped with "Timestep too small" at clock
-* edges, at 0, +95 and 40 mV, and again with the KLU solver at 40 mV and tt
-* (17.38 us); the channel note lists them. KLU (set in the control section)
-* ended the two stops that remained at 1e-4: 0 mV at ss_cold with mismatch
-* sample 2 at 36.18 us, and a probed copy at tt at 12.2 us (channel note).
+* edges, with the default solver and again with KLU (set in the control
+* section); the channel note lists them. KLU ended the two stops that remained
+* at 1e-4: 0 mV at ss_cold with mismatch sample 2 at 36.18 us, and a probed copy
+* at tt at 12.2 us (channel note).
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 option klu
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) v(vdd_d)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) i(vdd_d) v(vdd_d)
 save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids]
 tran 5n $&tstop
 
@@ -36,17 +36,21 @@ set wr_singlescale
 set wr_vecnames
 wrdata code.txt code
 
-* analog power and the first integrator's common mode, over the last 12 us
+* analog and logic-supply power and the first integrator's common mode, over the last 12 us
 let tfrom = tstop - 12u
 meas tran i_vdd avg i(vdd) from=$&tfrom to=$&tstop
 meas tran v_vdd avg v(vdd) from=$&tfrom to=$&tstop
+meas tran i_vdd_d avg i(vdd_d) from=$&tfrom to=$&tstop
+meas tran v_vdd_d avg v(vdd_d) from=$&tfrom to=$&tstop
 let p_analog_uw = -i_vdd * v_vdd * 1e6
+let p_drivers_uw = -i_vdd_d * v_vdd_d * 1e6
 let cm_error = (v(xdut.int1p) + v(xdut.int1n)) / 2 - v(xdut.vcm1)
 meas tran cm_err avg cm_error from=$&tfrom to=$&tstop
 meas tran i_cm_reg avg @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids] from=$&tfrom to=$&tstop
 let int1_cm_err_mv = cm_err * 1e3
 let cm_reg_ua = abs(i_cm_reg) * 1e6
 echo "p_analog_uw = $&p_analog_uw"
+echo "p_drivers_uw = $&p_drivers_uw"
 echo "int1_cm_err_mv = $&int1_cm_err_mv"
 echo "cm_reg_ua = $&cm_reg_ua"
 rusage

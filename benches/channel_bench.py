@@ -118,8 +118,8 @@ def main():
         print(f"channel: {error}", file=sys.stderr)
         return 1
 
-    for name in ("settle_us", "decoded_mv", "final_code", "p_analog_uw", "int1_cm_err_mv",
-                 "cm_reg_ua", "cpu_transistor_s"):
+    for name in ("settle_us", "decoded_mv", "final_code", "p_analog_uw", "p_drivers_uw",
+                 "int1_cm_err_mv", "cm_reg_ua", "cpu_transistor_s"):
         if name not in figures:
             print(f"channel: the run printed no {name}", file=sys.stderr)
             return 1

@@ -19,12 +19,7 @@ xbias vdd 0 pd ib_gm1 ib_dac ib_int2 vcm1 vref bias
 xdac vdd vdd_d 0 s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 int1p int1n ib_dac fast idac
 
 * load
-* The bias block's other outputs see their usual diodes, and the integrator nodes sit
-* at the common mode.
-xlg ib_gm1 ib_gm1 vdd vdd sg13_lv_pmos w=2u l=4u
-xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=1u l=4u
-vp int1p 0 0.35
-vn int1n 0 0.35
+.include dac_load.spice
 
 .control
 set num_threads=1

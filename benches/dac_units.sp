@@ -20,12 +20,7 @@ vib ib_dac ib 0
 xdac vdd vdd_d 0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel int1p int1n ib fast idac
 
 * load
-* The bias block's other outputs see their usual diodes, and both integrator nodes
-* sit at int1's common mode, so every unit's cascode drain sees its loop level.
-xlg ib_gm1 ib_gm1 vdd vdd sg13_lv_pmos w=2u l=4u
-xli ib_int2 ib_int2 vdd vdd sg13_lv_pmos w=1u l=4u
-vp int1p 0 0.35
-vn int1n 0 0.35
+.include dac_load.spice
 
 * The rppd resistor stands for R1 of gm1 and turns the unit current into the step.
 vr r1a 0 0.1

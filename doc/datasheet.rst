@@ -1,25 +1,41 @@
 copdds datasheet
 ================
 
-copdds converts one electrode of a neural probe with a DC-coupled
-delta-delta-sigma loop. The feedback code c (0 to 31) follows the electrode
-voltage at one step per 10.24 MHz cycle, and the decoded input is
-(mean code − 15.5) × 10.0 mV. The transistor figures come from simulations
-of the schematic (kit devices, estimated wire loads) in which the DAC unit
-array is the netlist extracted from its layout; the SNDR, dynamic range, THD
-and the offsets before and after capture come from the channel model, whose
-parameters come from block runs of the same cells at each corner. The
-channel, wake, offset, noise, power-down, bias, loop, model and DAC mismatch
-figures are from one whole ``make test`` on a clean clone (``signoff run`` of
-both configurations) at commit 8c8b44d. The block figures that no row judges
-(gm1 transconductance, int2, comp, the DAC's edge charge and cascode
-margins) are from ``signoff sim`` of their benches, one corner at a time:
-the DAC's cascode margins and its pulse lengthening at ss_hot with the
-present cells, the others with the cells of commit 3dd457a, whose DAC
-steering switches were 1 um wide.
+copdds is one recording channel of an implantable neural probe, built as a
+hard macro on IHP SG13G2 with sg13_lv devices. It converts the voltage
+between an electrode and the reference electrode, DC-coupled, with a
+delta-delta-sigma loop: a 5-bit current DAC driven by a feedback accumulator
+follows the electrode offset and the slow field potential, and a
+second-order modulator around it resolves the rest. The accumulated code is
+the output, at 10.24 MHz, for a band of 300 Hz to 10 kHz (oversampling ratio
+512). The loop follows "A 77-dB DR 16-Ch 2nd-order Delta-Delta-Sigma Neural
+Recording Chip with 0.0077 mm2/Ch" (section "Proposed Neural Recording Chip
+Architecture").
 
-Corners
--------
+At typical conditions the channel draws 46 uW from its analog supply, reaches
+58.0 dB SNDR for a 20 mVpp 1 kHz tone on a 40 mV electrode offset, and wakes
+from power-down in under 10 us.
+
+::
+
+  inp --[chop]-- gm1 --[chop]--+-- R_Z1, C1 --+-- int2 -- R_Z2, C2 --+-- comp -- q --> loopctl --+-- sel[30:0] --> idac
+  inn --/                      |              |                      |   (StrongARM)  (FB-ACC,  +-- chop, int_rst,
+                               +----<---------+------ idac <---------+                 DWA,      |   dac_fast, cmp_en
+            bias (beta multiplier, start-up, pd) --> every block               vref    wake,     +-- code[4:0], out_acc,
+                                                                                       capture)      offset_code, captured, ovr
+
+Where the figures come from
+---------------------------
+
+Every figure below names its source. Transistor figures come from ngspice
+simulations of the schematic (hand-written SPICE on the kit's devices with
+estimated wire loads) in which the DAC unit array is the netlist extracted
+from its drawn layout. Model figures come from the real-number model of the
+channel, whose parameters come from block runs of the same cells at the same
+corner. The logic figures come from Verilator and Icarus runs of the
+SystemVerilog, and from the OpenROAD flow. Unless a table says otherwise, the
+figures are from one whole ``make test`` on a clean clone (``signoff run`` of
+both configurations) at commit 8c8b44d.
 
 =========  =======  =========  =====================
 Corner     Supply   Temp       Process, R, C
@@ -30,41 +46,187 @@ ss_hot     1.08 V   85 C       slow, worst-case R, C
 ff_hot     1.32 V   85 C       fast, best-case R, C
 =========  =======  =========  =====================
 
-Pins
-----
+Pins and supplies
+-----------------
 
 ============  =====  ======================================================
 Pin           Dir    Function
 ============  =====  ======================================================
 vdd           power  analog supply, 1.08 to 1.32 V
-vdd_d         power  logic supply (loop logic, chopper and switch drivers)
+vdd_d         power  logic supply (loop logic, chopper and switch drivers),
+                     same range as vdd
 vss           power  ground
-inp, inn      in     electrode and reference electrode, inn at 0.30 V
+inp           in     electrode, within +-100 mV of inn
+inn           in     reference electrode, 0.30 V
 clk           in     10.24 MHz sampling clock
-rst_n         in     power-on reset, active low
-pd            in     power-down, active high, acts on the bias at once
-code[4:0]     out    feedback code
-captured      out    offset captured since the last wake-up
-ovr           out    a decision pushed the code past an end
+rst_n         in     power-on reset, active low, asynchronous
+pd            in     power-down, active high; stops the bias at once and
+                     resets the logic through a two-stage synchroniser
+code[4:0]     out    feedback code (FB-ACC), 0 to 31
+out_acc[7:0]  out    output accumulator (OUT-ACC), reset to 128 at capture
+offset_code   out    code captured at the end of the wake-up (5 bits)
+captured      out    the offset has been captured since the last wake-up
+ovr           out    the last decision pushed the code past an end
 ============  =====  ======================================================
 
-Scaling
+The logic outputs change on the falling clock edge and are stable from 10 ns
+after it to the next falling edge (flow constraint). In the transistor top
+netlist ``cells/channel.spice`` the logic runs in Icarus through d_cosim,
+and only code, captured and ovr are brought out to analog nodes; out_acc and
+offset_code stay on the logic's digital nodes there.
+
+The analog supply carries gm1, the DAC, int2, the comparator and the bias.
+vdd_d carries the loop logic, the chopper phase generator and the DAC's
+steering drivers; the transistor run gives only the drivers' share, because
+the logic itself is simulated in Icarus.
+
+Operation
+---------
+
+Conversion
+   On each rising clock edge the comparator decides, and on the falling edge
+   the logic steps the code by one towards the input, rotates the DAC units
+   (data-weighted averaging), and toggles the chopper every eighth cycle
+   (640 kHz). The decoded input is (mean code - 15.5) x 10.0 mV at 27 C.
+   The step follows absolute temperature, because the DAC unit current comes
+   from a weak-inversion beta multiplier through a resistor of the same kind
+   as gm1's, so an input vin decodes as about vin x 300.15 K / T: 40 mV reads
+   as about 44 mV at 0 C and 33 mV at 85 C. The output rate after the
+   product's third-order CIC decimator (outside the macro) is 20 kS/s.
+
+Power-down and wake-up
+   While rst_n is low or pd is high, every register holds its reset value
+   (code 16, sel 0, chop 0, int_rst 1, dac_fast 1, cmp_en 0, out_acc 128,
+   offset_code 0, captured 0, ovr 0) and the bias is off. When pd falls, the
+   logic waits 64 cycles (6.25 us) with the integrators in reset while the
+   bias starts, then releases int_rst and enables the comparator, and the
+   code tracks the input at one step a cycle. The DAC's gate-line bypass
+   (dac_fast) falls 112 cycles after pd (about 11 us). A 40 mV input settles
+   8.7 us after pd falls at tt and within 9.4 us at every corner.
+
+Offset capture
+   The logic takes 16-cycle means of the code. Once the first mean and four
+   more have stayed within a 2-code window, it captures at the first cycle in
+   which the code equals the last mean rounded: offset_code takes the code,
+   OUT-ACC is reset to 128 and captured rises. If the window never holds,
+   capture happens 512 tracking cycles after the wait. From then on OUT-ACC
+   steps with the code, so OUT-ACC - 128 is the signal after the electrode
+   offset is taken out, and offset_code x 10.0 mV (less 15.5 steps) is the
+   offset before capture.
+
+Over-range
+   ovr is high after a decision that would push the code below 0 or above 31.
+   After four such decisions in a row the logic pulses int_rst for two cycles,
+   so that the integrators cannot wind up, and restarts the capture window.
+   OUT-ACC holds while the code is held at an end, and the code and OUT-ACC
+   return within one step of their earlier values within about 4 us after the
+   input comes back (logic bench, model).
+
+Results
 -------
 
-================================  =====================================
-Clock, band, OSR                  10.24 MHz, 300 Hz to 10 kHz, 512
-DAC                               31 units, 334 nA each at tt
-One code at the input             10.0 mV at 27 C, follows absolute temperature
-gm1                               R1 = 28.1 kOhm, 70.1 uS static at tt
-Chopper                           640 kHz (fs/16)
-Loop                              C1 = 6 pF, R_Z1 = 200 kOhm; C2 = 1.5 pF, R_Z2 = 820 kOhm
-================================  =====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
 
-The step follows absolute temperature because the DAC unit current comes from
-a weak-inversion beta multiplier through a resistor of the same kind as R1. A
-40 mV input therefore decodes as about 44 mV at 0 C and 33 mV at 85 C. R1 is
-set so that one code is 10.0 mV at the input of the chopped transconductor at
-tt, where the chopper costs 4.9 % of its charge (``gm1_chop``).
+   * - Figure
+     - Source
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Specification
+   * - SNDR, 20 mVpp 1 kHz on 40 mV (dB)
+     - model
+     - 57.98
+     - 56.27
+     - 55.03
+     - 58.41
+     - at least 55
+   * - Dynamic range (dB)
+     - model
+     - 74.56
+     - 74.88
+     - 74.01
+     - 74.72
+     - at least 68 (stretch)
+   * - THD, 80 mVpp 1 kHz on 40 mV (%)
+     - model
+     - 0.031
+     - 0.029
+     - 0.021
+     - 0.010
+     - at most 1 (stretch)
+   * - Decoded 40 mV, model less transistors (mV)
+     - model, schematic
+     - 0.235
+     - 0.391
+     - 0.234
+     - 0.235
+     - at most 1
+   * - Wake settling after pd release, 40 mV (us)
+     - schematic
+     - 8.67
+     - 9.35
+     - 8.67
+     - 7.30
+     - at most 20
+   * - Analog supply power in conversion (uW)
+     - schematic
+     - 46.0
+     - 32.9
+     - 43.3
+     - 69.7
+     - at most 48 at tt
+   * - Input noise, 300 Hz to 10 kHz (uVrms, estimate from .noise)
+     - schematic
+     - 7.2
+     - 7.2
+     - 8.4
+     - 7.7
+     - at most 9
+   * - Power-down current, vdd (uA)
+     - schematic
+     - 0.013
+     - 0.005
+     - 0.035
+     - 0.24
+     - at most 1
+   * - DAC unit mismatch sigma (%)
+     - extracted array
+     -
+     - 0.37
+     -
+     -
+     - at most 1.0 at ss_cold
+
+The noise is an estimate from ``.noise`` integrated around the chopping
+frequency, because ngspice has no periodic noise analysis; the model's noise
+is sized from it. The mismatch is the mean of ten fixed-seed DC solves of the
+extracted array (``signoff run signoff/idac_array.toml``). The offset with
+mismatch, the specification's remaining row of the project, is in the section
+Offset below and is not met.
+
+.. image:: plots/model_spectrum_tt.png
+   :alt: Output spectrum of the model's SNDR record at tt
+
+The spectrum of the SNDR record at tt, each bin referred to the input through
+the CIC's response, in dB against full scale (120 mVpp). The shaped
+quantisation noise rises towards 10 kHz.
+
+.. image:: plots/model_sndr_level.png
+   :alt: Model SNDR against input level on 40 mV
+
+SNDR against tone level on 40 mV. The dynamic range is the SNDR at -60 dBFS
+plus 60 dB. Full scale is 120 mVpp, the largest tone on 40 mV that keeps the
+input within +-100 mV; above -6 dBFS the tone reaches the ends of gm1's
+characterised curve.
+
+.. image:: plots/wake_tt.png
+   :alt: Feedback code after power-down release at 40 mV, tt, schematic
+
+The feedback code of the transistor channel at tt after pd is released at
+1 us, with its 16-cycle mean (bench ``channel``).
 
 Channel
 -------
@@ -296,3 +458,48 @@ Pulse lengthening by a unit's two edges   101.9 ps (ss_hot); with the 1 um switc
 
 The layout plot is made by ``doc/plots/plot_idac_array.py`` from the GDS that
 ``make layout`` writes.
+
+Loop logic
+----------
+
+``rtl/loopctl.sv`` is synthesisable SystemVerilog with every register on
+the falling clock edge. Bench ``logic`` closes it around the channel model
+with hand-made typical parameters (``tests/cases/params_tt.txt``) in
+Verilator and checks the wake-up, the capture, the over-range pulse, a
+power-down in the middle of a conversion and the DWA rotation; its reset
+test runs loopctl alone in Icarus from power-up with every register
+unknown. Bench ``flow`` runs the kit's stock OpenROAD flow on it at
+10.24 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners and a 5 % derate. The logic note (``doc/notes/loopctl.rst``) lists
+every check.
+
+========================================  ==============================
+Figure (``signoff sim``, commit 688d061)  Value
+========================================  ==============================
+Failed checks of the logic bench          0 of 27
+Output bits unknown after reset           0
+Capture after the wait, 40 mV             81 cycles, offset_code 20
+Widest spread of DWA unit use             1
+Worst setup slack, slow and fast          8.39 ns (slow)
+Worst hold slack, slow and fast           0.109 ns (fast)
+Detailed-route violations                 0
+Cells, area                               1298 (without fill), 17834 um2
+                                          at 40 % utilisation
+========================================  ==============================
+
+CPU time
+--------
+
+The sign-off of commit 8c8b44d took about 420 CPU-minutes and 76 minutes on
+8 cores, against the 210 CPU-minutes and 40 minutes that the project allows
+itself. ``doc/cpu_time.rst`` gives the time bench by bench. ``make`` alone
+(the model at tt) takes 3 to 5 CPU-minutes.
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met, and CI prints it. The offset with
+mismatch is not met (0 mV decodes as +0.125 and -0.625 mV with two samples at
+tt against +-0.3 mV, and the spread is not known yet), the sign-off's CPU time
+is over its budget, and int2's linear range falls short of the plan at one
+crossed corner.

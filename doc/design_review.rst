@@ -53,9 +53,11 @@ Review of the plan
      - pd gave no value to several registers, so outputs were unknown after
        reset, and a supply ramp with pd low never reset the logic.
      - ``rst_n`` joins pd, and every register has a reset value.
-     - ``tests/loopctl_tb.sv`` checks that no output is unknown in reset. The
-       logic_reset row and a whole-channel run with pd low from the start:
-       pending (logic bench, model bench).
+     - ``tests/loopctl_tb.sv`` checks that no output is unknown in reset.
+       Row ``logic_reset``: bench ``logic`` runs ``benches/reset_tb.sv`` in
+       Icarus from power-up with every register unknown, through rst_n, pd
+       high and pd in a conversion (0 unknown bits). A whole-channel run with
+       pd low from the start was not made.
    * - R5
      - serious
      - In power-down the start-up device sees the zero-current state and
@@ -70,7 +72,9 @@ Review of the plan
      - OUT-ACC steps by the change of c and holds while c is saturated; the
        span was widened (now further, see C1 below).
      - ``tests/loopctl_tb.sv`` holds the code at 31 for 60 cycles and checks
-       out_acc against c in every cycle. The model's 120 mV pulse: pending.
+       out_acc against c in every cycle. Row ``logic_bench``: a 120 mV
+       pulse on 40 mV in the model holds OUT-ACC while the code sits at 31,
+       and the code and OUT-ACC come back within one step 4.2 us after it.
    * - R7
      - serious
      - A static-code .noise run linearises int1 and int2 at the rails.
@@ -94,7 +98,8 @@ Review of the plan
      - A narrow long unit gives 1.17 % sigma at ss_cold.
      - Units of 2.1 by 17 um, each its own instance.
      - ``dac_units`` at ss_cold with 10 samples in the sign-off: 0.39 %
-       mean on the schematic. The extracted array: pending (layout).
+       mean on the schematic. Row ``dac_mismatch`` in
+       ``signoff/idac_array.toml``: 0.37 % on the extracted array.
    * - R10
      - serious
      - The CI time estimate counted a third of the CPU time.
@@ -166,7 +171,8 @@ C6
      - The code's in-band quantisation noise is 0.6 to 2.4 uVrms with the
        larger step, not under 1 uVrms.
      - Carry the term in the SNDR budget at each corner.
-     - Pending (model bench).
+     - Bench ``model``: the code's quantisation noise is part of every
+       SNDR record, which meets 55 dB at every corner.
    * - D5
      - minor
      - The locked convert_tt row still describes the step as 7.10 mV; 40 mV
@@ -191,8 +197,10 @@ Cases from a second review of the plan
      - The filter could not be made slow (gate leakage of the units); it now
        settles in about a microsecond, and dac_fast stays high to cycle 192
        all the same.
-     - Channel bench (the gate line has no slow term left). A run that
-       starts with the gate line settled: pending (model bench).
+     - Channel bench (the gate line has no slow term left). The model
+       leaves the gate-line filter out, so its runs start with the line
+       settled, and its decoded input agrees with the transistors within
+       0.4 mV (row ``model_agree``).
    * - S2
      - At 0 C a 100 mV input needs a mean code of 30.98, leaving no room to
        modulate.
@@ -203,8 +211,9 @@ Cases from a second review of the plan
    * - S3
      - Capture of the raw code can store a code two steps from the mean.
      - C5: capture in the cycle where c equals the rounded mean.
-     - ``tests/loopctl_tb.sv``; the residual offset on the datasheet:
-       pending (model bench).
+     - ``tests/loopctl_tb.sv``; check ``wake_capture_offset`` of bench
+       ``logic`` (offset_code equals the rounded block mean); the residual
+       offset after capture from bench ``model`` on the datasheet.
    * - S4
      - No run puts mismatch into the channel, so a dead chopper passes.
      - C6 with the limit of D2.

@@ -111,6 +111,22 @@ Looser tolerance with KLU
    the machine. The deck stays at 1e-4, so the CPU saving that the plan
    counted on is not taken.
 
+   With the 0.22 um steering switches of commit 8c8b44d the tt run at 40 mV
+   was tried again at 1e-3 with KLU, cut to 20 us, beside copies at 5e-4 and
+   at 1e-3 with a 1 TOhm shunt on every node: all three passed 17.385 us and
+   ran to their end (settling 8.668 us in each). The eight long runs of the
+   sign-off and the two cases beside them were then started at 1e-3 with KLU
+   (``signoff sim``, commit 688d061 with the deck at 1e-3). Three stopped
+   with "Timestep too small" at a step of 6.25e-21 s: the offset run at tt
+   with mismatch sample 1 at 12.745 us (49.4 ns into a cycle, on the falling
+   clock edge), the channel at ff_hot and 40 mV at 19.973 us ("trouble with
+   node inp", 50.7 ns into a cycle), and the case beside at +95 mV and ff_hot
+   at 16.114 us (0.5 ns into a cycle, on the rising edge). The two wake runs
+   ended with figures within their resolution of the 1e-4 sign-off (+100 mV
+   at ss_cold: 11.305 us and 111.56 mV against 11.50 us and 110.94 mV;
+   -100 mV at ff_hot: 9.352 us and -77.81 mV, equal). The other runs were
+   stopped unfinished. The deck stays at 1e-4.
+
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
    method ngspice has, and its transient fallback stopped at the initial time

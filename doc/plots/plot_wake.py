@@ -5,11 +5,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import plotting
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import settle  # noqa: E402
@@ -28,6 +26,7 @@ def main():
     mean = np.convolve(codes, np.ones(settle.WINDOW) / settle.WINDOW, mode="valid")
 
     # draw the code, its mean and the one-step band
+    plt = plotting.pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.step(edges * 1e6, codes, where="post", color="0.7", linewidth=0.8, label="code")
     axes.plot(edges[settle.WINDOW - 1:] * 1e6, mean, color="C0", label="16-cycle mean")

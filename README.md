@@ -54,6 +54,9 @@ tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
 | Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.50, 110.94 | | | at most 20; 98.9 to 120.9 | `wake` |
 | Wake into -100 mV: settling (us), decoded (mV) | schematic | | | | 9.35, -77.81 | at most 20; -92.2 to -75.4 | `wake` |
 | Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | schematic | +0.125, -0.625 | | | | -0.3 to 0.3 | `offset` |
+| Failed checks of the logic bench around the model; unknown outputs after reset | logic, model | 0; 0 | | | | 0; 0 | `logic` |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | routed logic | 8.39; 0.109 | | | | at least 0 | `flow` |
+| Detailed-route violations of the logic | routed logic | 0 | | | | 0 | `flow` |
 
 The DAC unit mismatch at ss_cold, the spread of the 31 unit currents about
 their mean, is 0.37 % as the mean of ten fixed-seed samples of `dac_units`
@@ -72,19 +75,27 @@ further draws gave -0.86 and -1.64 mV with the previous cells). The offset
 record in `doc/offset.rst` gives where the error comes from: int2's input
 offset, held on int1, turned into input offset by the same two leaks.
 
+![Model output spectrum at tt](doc/plots/model_spectrum_tt.png)
+
+![Model SNDR against input level](doc/plots/model_sndr_level.png)
+
 ![Wake-up at 40 mV, tt](doc/plots/wake_tt.png)
 
-The plot shows the feedback code of the `channel` run at tt of that sign-off
-and its 16-cycle mean; `doc/plots/plot_wake.py` (which needs matplotlib)
-generated it from that run's `code.txt`. The datasheet in `doc/datasheet.rst`
-gives the block figures and the model's parameters, and `signoff/pending`
-lists every row and part that is not met or not built yet.
+The plots show the model's spectrum of the SNDR record at tt, its SNDR
+against tone level on 40 mV, and the feedback code of the transistor
+`channel` run at tt after power-down release with its 16-cycle mean. The
+scripts in `doc/plots/` make them from the runs of a sign-off (`make plots`,
+which installs matplotlib when it is missing). The datasheet in
+`doc/datasheet.rst` is the user guide: pins, operation, every figure with its
+source, the model's parameters and the open items. `signoff/pending` lists
+every row and part that is not met.
 
 ## Using it
 
 You need the machine's tools on PATH: ngspice 45, Icarus Verilog, Verilator,
-KLayout with the IHP kit under `$PDK_ROOT`, Python 3, and `signoff`, the
-project's sign-off command. `signoff` is a tool that the project needs and does
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with the
+IHP kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off
+command. `signoff` is a tool that the project needs and does
 not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 The make targets install the Python packages they import (NumPy and pytest)
@@ -98,6 +109,7 @@ make test     # runs the project's tests, draws the array, then signs off both c
 make offset   # the offset row's runs at ss_cold, ss_hot and ff_hot: 0 mV, two mismatch samples
 make crossed  # each block's shortest bench at the crossed corners
 make sweep    # more inputs and more mismatch samples at typical
+make plots    # the datasheet's plots from the runs of the last sign-off
 ```
 
 `make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
@@ -113,8 +125,9 @@ sweep targets are not part of CI; their results are recorded in
 | Folder | Holds |
 |---|---|
 | `cells/` | one subcircuit a block, the DAC parent `idac.spice` and its generator, and `channel.spice`, the top netlist |
-| `benches/` | ngspice testbenches, the settle measure, the electrode noise and its generator, the crossed-corner configuration |
+| `benches/` | ngspice testbenches, the settle measure, the electrode noise and its generator, the logic bench and reset test, the crossed-corner configuration |
 | `rtl/` | `loopctl.sv` and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow set-up of the loop logic and its bench |
 | `layout/` | `idac_array.py`, the KLayout script that draws the DAC unit array |
 | `model/` | the loop study, the real-number model and its Verilator runner, the block characterisation and its decks, the CIC and FFT script |
 | `signoff/` | the locked limits, the two configurations and the pending list |
