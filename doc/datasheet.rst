@@ -35,7 +35,8 @@ channel, whose parameters come from block runs of the same cells at the same
 corner. The logic figures come from Verilator and Icarus runs of the
 SystemVerilog, and from the OpenROAD flow. Unless a table says otherwise, the
 figures are from one whole ``make test`` on a clean clone (``signoff run`` of
-both configurations) at commit 8c8b44d.
+both configurations) at commit 04e7b68. Its cells are those of commit
+8c8b44d, whose sign-off gave the same figures to every digit printed.
 
 =========  =======  =========  =====================
 Corner     Supply   Temp       Process, R, C
@@ -235,7 +236,9 @@ Bench ``channel``: both supplies ramp from zero in 0.2 us, power-down is
 released at 1 us, 40 mV through 10 kOhm with the channel's own input noise,
 37.5 us. The logic releases dac_fast 112 cycles after pd falls (12.1 us), and
 the final code is the mean of the 256 cycles after that. Power and the int1
-figures are averages over the last 12 us. The same bench then runs the model
+figures are averages over the last 12 us. The vdd_d figure holds the DAC's
+steering drivers and the chopper phase generator; the loop logic runs in
+Icarus and draws nothing in the run. The same bench then runs the model
 at its corner from power-down with the same timing.
 
 ========================================  ======  =======  ======  ======
@@ -245,6 +248,7 @@ Decoded input (mV)                        39.61   44.92    33.13   31.41
 Mean code over the last 256 cycles        19.461  19.992   18.813  18.641
 Settling after pd release (us)            8.67    9.35     8.67    7.30
 Analog supply power (uW)                  46.0    32.9     43.3    69.7
+Steering and chopper drivers, vdd_d (uW)  2.59    1.91     2.13    4.38
 int1 common mode less vcm1 (mV)           -1.1    -3.2     -2.2    2.5
 Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
 Model's decoded input (mV)                39.84   45.31    33.36   31.64
@@ -474,7 +478,7 @@ corners and a 5 % derate. The logic note (``doc/notes/loopctl.rst``) lists
 every check.
 
 ========================================  ==============================
-Figure (``signoff sim``, commit 688d061)  Value
+Figure (sign-off of commit 04e7b68)      Value
 ========================================  ==============================
 Failed checks of the logic bench          0 of 27
 Output bits unknown after reset           0
@@ -490,7 +494,7 @@ Cells, area                               1298 (without fill), 17834 um2
 CPU time
 --------
 
-The sign-off of commit 8c8b44d took about 420 CPU-minutes and 76 minutes on
+The sign-off of commit 04e7b68 took about 400 CPU-minutes and 67 minutes on
 8 cores, against the 210 CPU-minutes and 40 minutes that the project allows
 itself. ``doc/cpu_time.rst`` gives the time bench by bench. ``make`` alone
 (the model at tt) takes 3 to 5 CPU-minutes.

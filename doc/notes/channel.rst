@@ -127,6 +127,15 @@ Looser tolerance with KLU
    -100 mV at ff_hot: 9.352 us and -77.81 mV, equal). The other runs were
    stopped unfinished. The deck stays at 1e-4.
 
+   Hand copies of the stopped offset run, cut to 13.5 us, ran side by side
+   at 1e-3 with KLU. The unchanged copy stopped again at 12.7452 us, and so
+   did one with gmin = 1e-10. One with rshunt = 1e12 stopped earlier, at
+   8.839 us. Three ran to their end: one without the electrode noise
+   source, one with the adc_bridge delays at 0.2 ns instead of 0.1 ns, and
+   one with maxord = 1. Any change of the circuit moves the stop, as before,
+   so these runs do not show which of the three removes it, and none was
+   tried on the other stopped runs.
+
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
    method ngspice has, and its transient fallback stopped at the initial time

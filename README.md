@@ -30,7 +30,8 @@ array is the netlist extracted from its drawn layout. The model figures are
 from the real-number model of the channel, whose parameters come from block
 runs of those cells at the same corner. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit 8c8b44d. The noise figure is an estimate from
+`signoff/copdds.toml`) at commit 04e7b68, whose cells are those of commit
+8c8b44d; the two sign-offs gave the same figures. The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
 periodic noise analysis, and the model's noise is sized from it. Corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
@@ -113,9 +114,9 @@ make plots    # the datasheet's plots from the runs of the last sign-off
 ```
 
 `make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
-whole-channel run with its block runs and model takes 52 to 56 CPU-minutes on
+whole-channel run with its block runs and model takes 50 to 53 CPU-minutes on
 the machine of this landing.
-`make test` took 76 minutes on 8 cores and about 420 CPU-minutes, against
+`make test` took 67 minutes on 8 cores and about 400 CPU-minutes, against
 the 30 minutes that CI aims at (`doc/cpu_time.rst`). The crossed-corner and
 sweep targets are not part of CI; their results are recorded in
 `doc/crossed_corners.rst`. `make study` runs the loop study alone.
