@@ -478,7 +478,7 @@ corners and a 5 % derate. The logic note (``doc/notes/loopctl.rst``) lists
 every check.
 
 ========================================  ==============================
-Figure (sign-off of commit 04e7b68)      Value
+Figure (sign-off of commit 04e7b68)       Value
 ========================================  ==============================
 Failed checks of the logic bench          0 of 27
 Output bits unknown after reset           0
