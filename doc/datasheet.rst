@@ -291,10 +291,12 @@ Row ``offset`` runs the channel at 0 mV with the kit's fixed-seed mismatch,
 two samples at tt, for 28 us; the final code is the mean of the 160 cycles
 after dac_fast falls (``doc/offset.rst``). The row is not met. Sample 1
 decodes +0.125 mV and sample 2 -0.625 mV. Two samples do not bound the
-spread: two further draws with the previous cells decoded -0.86 and
--1.64 mV, and the spread is not known yet. ``make offset`` runs the other
-corners; with the previous cells and timing they gave 0.00 to +0.25 mV
-(sample 1) and -0.75 to -1.00 mV (sample 2) at every corner.
+spread. Two further draws at tt decoded -1.0 mV each, and ``make offset``
+gave -1.125 mV at ss_cold (sample 2), -0.125 and -0.75 mV at ss_hot, and
++0.25 and -0.25 mV at ff_hot, all with the present cells (offset record).
+Most draws read below zero: about -0.6 mV at tt is common to every draw.
+The run at ss_cold with sample 1 stopped with "Timestep too small" at
+7.9 us, so that corner has one figure.
 
 With the previous 1 um steering switches, the DAC's steering edges added
 0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and 0.06 mV (ff_hot) to every sample
@@ -503,7 +505,8 @@ Open items
 ----------
 
 ``signoff/pending`` lists what is not met, and CI prints it. The offset with
-mismatch is not met (0 mV decodes as +0.125 and -0.625 mV with two samples at
-tt against +-0.3 mV, and the spread is not known yet), the sign-off's CPU time
-is over its budget, and int2's linear range falls short of the plan at one
-crossed corner.
+mismatch is not met (0 mV decodes as +0.125 to -1.0 mV over four draws at tt
+against +-0.3 mV), the sign-off's CPU time is over its budget, and int2's
+linear range falls short of the plan at one crossed corner. The channel deck
+can stop with "Timestep too small" at a clock edge in cases outside the
+sign-off (channel note).

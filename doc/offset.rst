@@ -11,8 +11,9 @@ settled; a mean of 160 codes resolves 0.0625 mV, 4.8 times finer than the
 limit. The electrode carries the channel's own seeded input noise.
 
 `make offset` runs the same two samples at ss_cold, ss_hot and ff_hot
-outside the sign-off. It was not run with the present timing; the table
-below gives the runs of the earlier timing at those corners.
+outside the sign-off. Its runs with the present cells and timing are in the
+section Present cells below; the table under Runs gives those of the earlier
+timing.
 
 Two samples do not bound the spread. In the review of the model plan
 (design review, M7), two further fixed-seed draws at tt with the cells of
@@ -28,6 +29,47 @@ previous cells, run by ``signoff sim`` before that commit, gave 0.00 and
 -0.41 to -0.09 nA/mV at tt in the model's switching run), one of the two
 leaks named below, and sample 2 moved by +0.25 mV. The row is still not
 met.
+
+Present cells
+-------------
+
+Runs of the offset deck with the cells of commit 8c8b44d (0.22 um steering
+switches, dac_fast at cycle 112, 28 us, reltol 1e-4 with KLU), on the
+schematic with the extracted DAC array. Samples 1 and 2 at tt are from the
+sign-off of commit 04e7b68; the other corners are ``make offset`` at commit
+8dc99c7, and samples 10001 and 10002 are two further draws at tt
+(``signoff sim signoff/copdds.toml offset --corner tt --samples 2 --seed 1``)
+at the same commit.
+
+=========  ======  ============  ==========  ===============  ===========
+Corner     Sample  Decoded (mV)  Mean code   int1 CM less     Regulated
+                                              vcm1 (mV)        CM (uA)
+=========  ======  ============  ==========  ===============  ===========
+tt         1       +0.125        15.5125     6.9              0.81
+tt         2       -0.625        15.4375     19.1             0.86
+tt         10001   -1.000        15.4000     -1.1             1.01
+tt         10002   -1.000        15.4000     -5.6             0.93
+ss_cold    1       stopped       (below)
+ss_cold    2       -1.125        15.3875     17.4             0.66
+ss_hot     1       -0.125        15.4875     6.2              0.82
+ss_hot     2       -0.750        15.4250     19.7             0.86
+ff_hot     1       +0.250        15.5250     11.4             1.12
+ff_hot     2       -0.250        15.4750     22.9             1.18
+=========  ======  ============  ==========  ===============  ===========
+
+Of the nine runs that ended, seven decode below -0.1 mV and only two above
++0.1 mV, and the four draws at tt average -0.63 mV. The offset therefore
+holds a part common to every draw, about -0.6 mV at tt, beside the part that
+differs between draws (the two new draws both read -1.0 mV). The rows of
+the sign-off judge every sample, so both parts must come down.
+
+The run at ss_cold with sample 1 stopped with "Timestep too small" at
+7.862 us, at reltol 1e-4 with the KLU solver, on the falling clock edge,
+about four cycles after the integrators left reset. It repeats exactly in a
+hand copy, and copies with the adc_bridge delays at 0.2 ns, with
+``maxord = 1`` or without KLU ran past that point (to 9 us, where they were
+cut). The channel note keeps the run with the others of its kind. The
+sign-off's own offset runs (tt, samples 1 and 2) end normally.
 
 Runs
 ----

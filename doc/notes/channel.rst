@@ -55,6 +55,8 @@ Runs stopped at clock edges
    0 mV at ss_cold with mismatch sample 2
    dac_fast at 112 cycles, reltol 1e-3 with      17.385 us   1.2 ns, rising
    KLU, 40 mV at tt
+   Present cells, reltol 1e-4 with KLU, 0 mV at  7.862 us    49.3 ns, falling
+   ss_cold, mismatch sample 1 (``make offset``)
    ============================================  ==========  ==================
 
    The time step at the stop was 6.25e-21 s, the minimum step (5e-20 s at a
@@ -133,8 +135,22 @@ Looser tolerance with KLU
    8.839 us. Three ran to their end: one without the electrode noise
    source, one with the adc_bridge delays at 0.2 ns instead of 0.1 ns, and
    one with maxord = 1. Any change of the circuit moves the stop, as before,
-   so these runs do not show which of the three removes it, and none was
-   tried on the other stopped runs.
+   so these runs do not show which of the three removes it.
+
+   The 0.2 ns adc_bridge delay was then tried on two more stopped runs. At
+   1e-3 the channel at ff_hot and 40 mV stopped earlier with it, at
+   12.942 us ("trouble with node inp"), and the case beside at +95 mV and
+   ff_hot ran past its stop to 17 us, where it was cut. It is no cure.
+
+Stop at reltol 1e-4
+   ``make offset`` with the present cells stopped at ss_cold with mismatch
+   sample 1 at 7.862 us, at reltol 1e-4 with KLU, on the falling clock edge
+   (offset record). A hand copy stops at the same time. Copies with the
+   adc_bridge delays at 0.2 ns, with maxord = 1, or without KLU ran past it
+   to 9 us. The deck's stops are therefore not confined to 1e-3. Every run of
+   the sign-off of commit 04e7b68 reached its end, so the sign-off's rows
+   are not affected, but the cause is still open, and each new case can
+   meet it.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every

@@ -71,10 +71,12 @@ edges move with int1's voltage, set it; the steering switches were narrowed
 to 0.22 um to cut the second (model note in `doc/notes/model.rst`).
 
 The offset row is not met. Its second mismatch sample decodes 0 mV as
--0.625 mV at tt, and the spread over more samples is not known yet (two
-further draws gave -0.86 and -1.64 mV with the previous cells). The offset
-record in `doc/offset.rst` gives where the error comes from: int2's input
-offset, held on int1, turned into input offset by the same two leaks.
+-0.625 mV at tt, two further draws at tt gave -1.0 mV each, and `make offset`
+gave -1.125 to +0.25 mV at the other corners, so about -0.6 mV is common to
+every draw. The offset record in `doc/offset.rst` gives where the error
+comes from: int2's input offset, held on int1, turned into input offset by
+the same two leaks. One of those runs (ss_cold, sample 1) stopped with
+"Timestep too small" at reltol 1e-4; the channel note keeps it.
 
 ![Model output spectrum at tt](doc/plots/model_spectrum_tt.png)
 
