@@ -476,7 +476,7 @@ power-down in the middle of a conversion and the DWA rotation; its reset
 test runs loopctl alone in Icarus from power-up with every register
 unknown. Bench ``flow`` runs the kit's stock OpenROAD flow on it at
 10.24 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-corners and a 5 % derate. The logic note (``doc/notes/loopctl.rst``) lists
+corners and a 5 % derate (flow note, ``doc/notes/flow.rst``). The logic note (``doc/notes/loopctl.rst``) lists
 every check.
 
 ========================================  ==============================
