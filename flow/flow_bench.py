@@ -20,7 +20,7 @@ NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 CORNER_LINE = re.compile(r"^corner (\S+)$")
 SLACK_LINE = re.compile(rf"^worst slack (max|min) {NUMBER}$")
 DERATE_LINE = re.compile(rf"^set_timing_derate((?: -[a-z_]+)*) {NUMBER}$")
-VIOLATION_LINE = re.compile(rf"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
+VIOLATION_LINE = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 AREA_LINE = re.compile(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.$")
 CELL_LINE = re.compile(rf"^  (\S.*?)\s+(\d+)\s+{NUMBER}$")
 STAGE_LINE = re.compile(r"^Running \S+, stage (\S+)$|^\S+/synth\.sh \S+ \S+/(\S+)\.log$")

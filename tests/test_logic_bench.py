@@ -69,7 +69,7 @@ def test_elaboration_refuses_a_release_within_the_wait(tmp_path, fast):
         "verilator": ["verilator", "--cc", "--top-module", "loopctl", "-Mdir",
                       str(tmp_path / "verilated")]
                      + ([f"-GFAST_CYCLES={fast}"] if fast else []) + [str(LOOPCTL)],
-        "slang": ["yosys", "-m", "slang", "-p",
+        "slang": ["yosys", "-p",
                   f"read_slang {f'-G FAST_CYCLES={fast} ' if fast else ''}{LOOPCTL}; "
                   "hierarchy -top loopctl"],
     }
