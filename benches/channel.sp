@@ -24,6 +24,12 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 .control
 set num_threads=1
 option klu
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE 'A'
+* devices (the bridges and the logic here), so every time step is set seven times
+* tighter than in a plain deck. xtrtol restores the usual 7. At tt a 13 us run then
+* took 349 s against 572 s, with the same code in 130 of its 132 cycles, and the
+* ss_cold run with mismatch sample 1 ran past its stop at 7.862 us (channel note).
+set xtrtol=7
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(captured) v(ovr) i(vdd) v(vdd) i(vdd_d) v(vdd_d)
 save v(xdut.int1p) v(xdut.int1n) v(xdut.vcm1) @n.xdut.xgm1.xmcma.nsg13_lv_pmos[ids]
 tran 5n $&tstop

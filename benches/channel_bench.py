@@ -51,14 +51,21 @@ def write_deck(folder):
     return path
 
 
-def run_transistors(folder):
-    """Run the channel deck; return its printed figures and analysis time."""
+def start_transistors(folder):
+    """Start the channel deck in the background; return the process and its log."""
     deck = write_deck(folder)
     print("channel: running the transistor channel", flush=True)
     log = folder / "channel.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    handle.close()
+    return process, log
+
+
+def finish_transistors(process, log):
+    """Wait for the channel deck; return its printed figures and analysis time."""
+    status = process.wait()
     text = log.read_text()
     for marker in ("Error", "error:", "Timestep too small", "interrupted"):
         if marker in text:
@@ -104,18 +111,25 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vin = float(os.environ.get("SIGNOFF_VIN", "0.040"))
     start = time.process_time()
+    process = None
     try:
-        figures = run_transistors(folder)
         tstop_text = os.environ.get("SIGNOFF_TSTOP")
         tstop = float(tstop_text) if tstop_text else float(
             re.search(r"^\.param tstop = ([\d.]+)u", (ROOT / "benches" / "channel.sp").read_text(),
                       re.M).group(1)) * 1e-6
+        # The model needs nothing from the transistor run, so its block runs and its
+        # record go on beside it (one ngspice run at a time each, in folders of their own).
+        process, log = start_transistors(folder)
+        model_mv = model_decoded(folder, vin, tstop)
+        figures = finish_transistors(process, log)
         figures.update(settle(folder))
         transistor_mv = float(figures["decoded_mv"])
-        model_mv = model_decoded(folder, vin, tstop)
     except (OSError, RuntimeError, KeyError, AttributeError, ValueError,
             subprocess.CalledProcessError) as error:
         print(f"channel: {error}", file=sys.stderr)
+        if process is not None and process.poll() is None:
+            process.kill()
+            process.wait()
         return 1
 
     for name in ("settle_us", "decoded_mv", "final_code", "p_analog_uw", "p_drivers_uw",

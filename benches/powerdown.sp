@@ -9,6 +9,8 @@ vpd pd_src 0 {vdd}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* the usual trtol, which ngspice lowers to 1 for decks with XSPICE devices (channel deck)
+set xtrtol=7
 save i(vdd) i(vdd_d)
 tran 2n 6u
 meas tran i_vdd avg i(vdd) from=3u to=6u
