@@ -6,7 +6,7 @@ VVP := build/rtl/loopctl
 ARRAY := build/gds/idac_array.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all model deps logic layout channel study test unit signoff offset crossed sweep plots clean
+.PHONY: all model deps logic layout channel study test unit signoff signoff-array signoff-channel offset int2_offset crossed sweep plots clean
 
 all: model
 
@@ -40,6 +40,10 @@ OFFSET_CORNERS := ss_cold,ss_hot,ff_hot
 offset: $(VVP) $(ARRAY)
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 2 --out build/signoff/offset
 
+# int2's input offset over 40 fixed-seed mismatch samples at typical (not part of CI)
+int2_offset:
+	signoff sim $(CONFIG) int2_offset --corner tt --samples 40 --out build/signoff/int2_offset
+
 # each block's shortest bench at the crossed corners (not part of CI)
 CROSSED := ff_hot_low,ff_cold,ss_cold_fastrc,ff_hot_slowrc
 crossed: $(VVP) $(ARRAY)
@@ -67,13 +71,20 @@ plots: $(ARRAY)
 	$(PYTHON) doc/plots/plot_wake.py $(RUNS)/channel/tt/code.txt doc/plots/wake_tt.png
 	$(KLAYOUT) -r doc/plots/plot_idac_array.py
 
-test: unit layout signoff
+# The unit tests and the two sign-offs need nothing of each other, so the unit tests and
+# the DAC array's sign-off run beside the channel's, which takes longest.
+test: $(VVP) $(ARRAY) deps
+	$(MAKE) --no-print-directory -j3 unit signoff-array signoff-channel
 
 unit: $(VVP) deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP) $(ARRAY) deps
+signoff: signoff-array signoff-channel
+
+signoff-array: $(ARRAY)
 	signoff run signoff/idac_array.toml
+
+signoff-channel: $(VVP) $(ARRAY) deps
 	signoff run $(CONFIG)
 
 clean:

@@ -294,6 +294,81 @@ Left to test, in the next part:
   11 mV in sample 1, with the cascodes too (+18 to +27 mV against -10 to
   +5 mV).
 
+int2's offset, measured alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``int2_offset`` (``make int2_offset``, not part of the sign-off)
+sweeps int1's differential voltage about vcm1 with int2's output held at
+vref and its own bias block, and prints the voltage at which int2's output
+current is zero, which is what the loop holds on int1. Over 40 fixed-seed
+mismatch samples (``signoff sim``, samples 1 to 40, schematic, commit
+0fde514) its sigma is 33.9 mV at tt, 39 at ss_cold, 33 at ss_hot and 26.9 at
+ff_hot. Hand copies of it at tt (samples 1 to 40, a sweep of only
++-60 mV, not kept) with one group of devices at four times its area and the
+same W/L put nearly all of it in the NMOS mirror. In the cell as it is 36 of
+the 40 samples found a zero in that sweep, with a sigma of 26.1 mV over
+those; with the input pair, the tails or the cascodes enlarged it was again
+36 samples and 26.1, 25.2 and 26.1 mV, and with the mirror enlarged all 40
+found one, with a sigma of 17.5 mV. The mirror runs in weak inversion (gm/Id 27 at
+0.25 uA), so its threshold mismatch of about 3.7 mV becomes a current error
+of about 10 %, and the degenerated pair, with a transconductance of only
+0.89 uS for its 0.25 uA a side, refers that current back as
+3.7 mV x 6.8 uS / 0.89 uS = 28 mV.
+
+What the row needs
+~~~~~~~~~~~~~~~~~~
+
+The two samples of the sign-off fit offset = -0.19 mV + 0.037 x (int1p -
+int1n) (int1 at +8.5 and -11.8 mV, offsets +0.125 and -0.625 mV). The slope
+is the leak across int1 over gm1's transconductance: the characterisation
+puts gm1's leak at 1.84 uS and the DAC's switching slope at 0.09 uS at tt,
+against about 70 uS. With int1 at minus int2's offset, the offset at the
+input has a sigma of about 0.037 x 34 mV = 1.2 mV, four times the row's
+0.3 mV. Meeting the row for most draws needs the product of int2's offset
+and the leak cut about tenfold:
+
+- int2's offset by sizing: the mirror's share falls only with the square
+  root of its area, so a tenfold cut needs about a hundred times the area,
+  and the mirror pole would then set int2's settling.
+- gm1's leak: M3's output conductance (1.7 to 2.1 uS a side at 0.15 to
+  0.22 V of Vdsat) needs a cascode, which does not fit under int1's common
+  mode of 0.32 to 0.37 V (attempt 1, at the knee of its curve at every
+  corner).
+
+Attempt 2: int2's mirror at four times the area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both mirror devices went from 2u/1u to 4u/2u, and the follower's load
+(``xms``) from 1.6u/1u to 3.2u/2u, the mirror's length, so that it tracks the
+mirror's lower Vgs and keeps the diode-side cascode out of triode at ff_hot
+(it went to -20 mV of margin with the mirror alone). Measured on a copy of
+commit 0fde514 (schematic, DAC array extracted):
+
+- ``int2_offset``, 40 samples: sigma 17.7, 20.2, 17.1 and 14.0 mV at tt,
+  ss_cold, ss_hot and ff_hot, half the figures above.
+- ``int2_step`` at the four corners: gm2 within 0.3 % of the cell as it is,
+  settling 32, 36, 36 and 29 ns against 48, 58, 53 and 30 ns, and the
+  smallest cascode margin at int2 = 0.33 V 14 mV at ff_hot against 23 mV.
+- ``model`` at ss_cold and ss_hot: SNDR 56.30 and 55.06 dB against 56.27 and
+  55.03 dB.
+- The offset deck at tt (``signoff sim``, 28 us, trtol 7): sample 1 decoded
+  -0.125 mV (+0.125 with the cell as it is) with int1's common mode 6.9 mV
+  above vcm1 as before. Sample 2 stopped with "Timestep too small" at
+  26.71 us, and again at 16.65 us with the bridges' input limiting
+  switched off (channel note). Copies of it ran to their end with the
+  logic's clock sensed at its source, with a 1 TOhm shunt on every node, or
+  at trtol 3 (all three with the limiting off): -0.375 mV each, and with the
+  trapezoidal method -0.500 mV. At trtol 1, the deck of commit 04e7b68, it
+  ran to its end and decoded -0.500 mV, with the limiting on or off. The
+  cell as it is decodes -0.625 mV at both tolerances.
+
+Sample 2 moved by +0.125 to +0.25 mV and sample 1 by -0.25 mV, so the
+spread between the two samples shrank from 0.75 to 0.25 to 0.375 mV, as the
+block figures lead one to expect, but sample 2 is still outside +-0.3 mV.
+The change is not kept: the row is not met with it, it narrows the ff_hot
+cascode margin, and its sample 2 run stops in the deck as it is. A third attempt has to cut the leak as well as int2's offset, which is
+a change of the plan and gets a design review first.
+
 Earlier landings
 ----------------
 

@@ -152,6 +152,59 @@ Stop at reltol 1e-4
    are not affected, but the cause is still open, and each new case can
    meet it.
 
+Time steps seven times too fine
+   Every run of the deck printed "Reducing trtol to 1 for xspice 'A'
+   devices": ngspice lowers the truncation-error tolerance of the whole
+   circuit from its usual 7 to 1 whenever it holds XSPICE devices (here the
+   bridges and the d_cosim logic), and an option line's ``trtol`` does not
+   override it, which is why a larger ``trtol`` changed nothing before. The
+   shell variable ``xtrtol`` does. Two hand copies of the channel deck at tt
+   and 40 mV, cut to 13 us, took 572 s at trtol 1 and 349 s with
+   ``set xtrtol=7`` (19590 against 11697 time points), with the same code
+   in 130 of their 132 cycles and the same power to 0.01 uW. The channel
+   and powerdown decks now set ``xtrtol=7``.
+
+   The clean-clone ``make test`` of commit 0fde514 ran every long run with
+   it. Against the sign-off of commit 04e7b68 (trtol 1), the four channel
+   runs gave the same settling times except ss_cold (9.254 against
+   9.352 us, one cycle), decoded inputs equal or within 0.08 mV (ss_cold
+   45.000 against 44.922, ss_hot 33.203 against 33.125), power within
+   0.03 uW and agreement with the model within 0.08 mV (0.312 against 0.391
+   at ss_cold, 0.156 against 0.234 at ss_hot). The wake run into -100 mV
+   at ff_hot and the two offset runs gave the same figures to every digit
+   printed, and the wake run into +100 mV at ss_cold settled in 11.305
+   against 11.500 us and decoded 111.25 against 110.94 mV. Each difference
+   is under a quarter of its row's margin. The transistor part of each channel run took
+   1821 to 2064 s of analysis against 2977 to 3104 s, on a machine carrying
+   hand runs beside the sign-off. Five cases beside them, run at the lowest
+   priority with ``signoff sim`` at the same commit, also ran to their end:
+   +95 mV at ff_hot (mean code 23.016, decoded 75.16 mV, 0.39 mV from the
+   model; a run at trtol 1 of an earlier landing gave 22.977), and 0 mV
+   with mismatch at ss_cold (samples 1 and 2: -0.250 and -1.000 mV; sample
+   2 gave -1.125 at trtol 1, and sample 1 had stopped there) and at tt
+   (samples 10001 and 10002: -0.875 and -1.125 mV, against -1.000 and
+   -1.000 at trtol 1).
+
+Input limiting of the bridges
+   XSPICE limits how far each analog input of a code model may move from one
+   Newton iteration to the next (25 % or 0.1 V, whichever is larger) and
+   counts every limited iteration as unconverged. The deck's adc_bridge
+   senses clk, rst_n, pd and q, which swing rail to rail at every edge, and
+   every stop so far fell on the step in which the clock crossed half of
+   vdd_d. ``.options convabsstep=10`` lifts the limit. Hand copies of three
+   stopped runs, each beside an unchanged copy that stopped again at the
+   same time, ran to their end with it: the ss_cold offset run with sample 1
+   at reltol 1e-4 and trtol 1 (past 7.862 us, to 9 us), and at reltol 1e-3
+   and trtol 1 the tt offset run with sample 1 (past 12.7452 us, to 13.5 us)
+   and the channel at ff_hot and 40 mV (past 19.9733 us, to 20.5 us). It is
+   not the whole cause: with the int2 cell of the offset record's attempt 2
+   and trtol 7, sample 2 stopped at 26.71 us without it and at 16.65 us with
+   it, both on the falling clock edge, and ran to its end at trtol 1 (with
+   or without it), at trtol 3, with the logic's clock sensed at its source
+   (clk_src, before the 200 Ohm), or with a 1 TOhm shunt on every node. The
+   deck does not set it: the sign-off's runs and the five cases beside them
+   end without it at trtol 7, and one case is left that it does not cure.
+
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
    method ngspice has, and its transient fallback stopped at the initial time
