@@ -35,8 +35,12 @@ channel, whose parameters come from block runs of the same cells at the same
 corner. The logic figures come from Verilator and Icarus runs of the
 SystemVerilog, and from the OpenROAD flow. Unless a table says otherwise, the
 figures are from one whole ``make test`` on a clean clone (``signoff run`` of
-both configurations) at commit 04e7b68. Its cells are those of commit
-8c8b44d, whose sign-off gave the same figures to every digit printed.
+both configurations) at commit 0da7aac. Its cells are those of commit
+8c8b44d. Since commit 0fde514 the channel deck runs at ngspice's usual
+truncation-error tolerance (trtol 7) in place of the 1 that ngspice sets for
+decks with XSPICE devices; the channel note lists the figures that moved
+against the sign-off of commit 04e7b68, none by more than a quarter of its
+row's margin.
 
 =========  =======  =========  =====================
 Corner     Supply   Temp       Process, R, C
@@ -161,20 +165,20 @@ Results
    * - Decoded 40 mV, model less transistors (mV)
      - model, schematic
      - 0.235
-     - 0.391
-     - 0.234
+     - 0.312
+     - 0.156
      - 0.235
      - at most 1
    * - Wake settling after pd release, 40 mV (us)
      - schematic
      - 8.67
-     - 9.35
+     - 9.25
      - 8.67
      - 7.30
      - at most 20
    * - Analog supply power in conversion (uW)
      - schematic
-     - 46.0
+     - 45.9
      - 32.9
      - 43.3
      - 69.7
@@ -244,22 +248,22 @@ at its corner from power-down with the same timing.
 ========================================  ======  =======  ======  ======
 Figure                                    tt      ss_cold  ss_hot  ff_hot
 ========================================  ======  =======  ======  ======
-Decoded input (mV)                        39.61   44.92    33.13   31.41
-Mean code over the last 256 cycles        19.461  19.992   18.813  18.641
-Settling after pd release (us)            8.67    9.35     8.67    7.30
-Analog supply power (uW)                  46.0    32.9     43.3    69.7
-Steering and chopper drivers, vdd_d (uW)  2.59    1.91     2.13    4.38
-int1 common mode less vcm1 (mV)           -1.1    -3.2     -2.2    2.5
+Decoded input (mV)                        39.61   45.00    33.20   31.41
+Mean code over the last 256 cycles        19.461  20.000   18.820  18.641
+Settling after pd release (us)            8.67    9.25     8.67    7.30
+Analog supply power (uW)                  45.9    32.9     43.3    69.7
+Steering and chopper drivers, vdd_d (uW)  2.61    1.88     2.10    4.46
+int1 common mode less vcm1 (mV)           -1.1    -3.3     -2.2    2.5
 Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
 Model's decoded input (mV)                39.84   45.31    33.36   31.64
-Model less transistors (mV)               0.235   0.391    0.234   0.235
+Model less transistors (mV)               0.235   0.312    0.156   0.235
 ========================================  ======  =======  ======  ======
 
 Settling is the time from pd release until the code, averaged over one chopper
 period (16 cycles), stays within one step of the mean of the last 256 cycles.
 The loop logic holds the integrators in reset for 64 cycles (6.25 us) after pd
 falls. The decoded input follows the step's temperature dependence: 40 mV
-reads as about 44 mV at 0 C and 33 mV at 85 C.
+reads as about 45 mV at 0 C and 33 mV at 85 C.
 
 Wake at the ends of the span
 ----------------------------
@@ -275,7 +279,7 @@ to 120.9 mV for +100 mV at 0 C, and -92.2 to -75.4 mV for -100 mV at 85 C.
 ========================  ========  =============  ============  ==============
 Run                       Corner    Settling (us)  Decoded (mV)  Band (mV)
 ========================  ========  =============  ============  ==============
-+100 mV                   ss_cold   11.50          110.94        98.9 to 120.9
++100 mV                   ss_cold   11.31          111.25        98.9 to 120.9
 -100 mV                   ff_hot    9.35           -77.81        -92.2 to -75.4
 ========================  ========  =============  ============  ==============
 
@@ -291,20 +295,21 @@ Row ``offset`` runs the channel at 0 mV with the kit's fixed-seed mismatch,
 two samples at tt, for 28 us; the final code is the mean of the 160 cycles
 after dac_fast falls (``doc/offset.rst``). The row is not met. Sample 1
 decodes +0.125 mV and sample 2 -0.625 mV. Two samples do not bound the
-spread. Two further draws at tt decoded -1.0 mV each, and ``make offset``
-gave -1.125 mV at ss_cold (sample 2), -0.125 and -0.75 mV at ss_hot, and
-+0.25 and -0.25 mV at ff_hot, all with the present cells (offset record).
-Most draws read below zero: about -0.6 mV at tt is common to every draw.
-The run at ss_cold with sample 1 stopped with "Timestep too small" at
-7.9 us, so that corner has one figure.
+spread. Two further draws at tt decoded -0.875 and -1.125 mV, and at
+ss_cold samples 1 and 2 decoded -0.250 and -1.000 mV (``signoff sim`` at
+commit 0fde514); with the deck at trtol 1, ``make offset`` gave -0.125 and
+-0.75 mV at ss_hot and +0.25 and -0.25 mV at ff_hot (offset record). Most
+draws read below zero.
 
-With the previous 1 um steering switches, the DAC's steering edges added
-0.01 (tt), 0.22 (ss_cold), 0.17 (ss_hot) and 0.06 mV (ff_hot) to every sample
-(bench ``dac_edges``, DAC note); the rest
-differs between samples. The offset record gives what was ruled out, the
-one fix tried (a cascode on gm1's M3, not kept), and where the error comes
-from: int2's input offset, held on int1, turned into current by gm1's M3
-output conductance and by the DAC's switching.
+The offset record traces it: the loop holds int2's input offset on int1,
+and gm1's output conductance (1.84 uS against gm1's 70 uS at tt) and the
+DAC's switching turn that voltage into an input offset, about 0.037 mV per
+mV on int1. int2's offset alone has a sigma of 34 mV at tt over 40 samples
+(bench ``int2_offset``), most of it from its NMOS mirror in weak inversion.
+Two fixes were tried and not kept: a cascode on gm1's M3 (attempt 1), which
+does not fit under int1's common mode, and int2's mirror at four times its
+area (attempt 2), which halved int2's offset and moved sample 2 to -0.375
+to -0.500 mV, still outside +-0.3 mV.
 
 Model
 -----
@@ -398,8 +403,8 @@ Between the choppers (uVrms)              5.70   5.67     6.61    6.03
 Outside the choppers (uVrms)              4.33   4.27     5.00    4.71
 int2 (uVrms)                              0.83   1.24     1.22    0.53
 Comparator (uVrms)                        0.04   0.07     0.06    0.02
-Power-down current, vdd (uA)              0.013  0.005    0.034   0.239
-Power-down current, vdd_d (uA)            0.003  0.000    0.002   0.115
+Power-down current, vdd (uA)              0.013  0.005    0.035   0.242
+Power-down current, vdd_d (uA)            0.003  0.000    0.002   0.114
 ========================================  =====  =======  ======  ======
 
 Blocks
@@ -480,7 +485,7 @@ corners and a 5 % derate (flow note, ``doc/notes/flow.rst``). The logic note (``
 every check.
 
 ========================================  ==============================
-Figure (sign-off of commit 04e7b68)       Value
+Figure (sign-off of commit 0da7aac)       Value
 ========================================  ==============================
 Failed checks of the logic bench          0 of 27
 Output bits unknown after reset           0
@@ -496,17 +501,18 @@ Cells, area                               1298 (without fill), 17834 um2
 CPU time
 --------
 
-The sign-off of commit 04e7b68 took about 400 CPU-minutes and 67 minutes on
-8 cores, against the 210 CPU-minutes and 40 minutes that the project allows
-itself. ``doc/cpu_time.rst`` gives the time bench by bench. ``make`` alone
+The sign-off of commit 0da7aac took 288 CPU-minutes and 53 minutes on 8
+cores, against the 210 CPU-minutes and 40 minutes that the project allows
+itself (about 400 and 67 before the channel deck took ngspice's usual
+trtol). ``doc/cpu_time.rst`` gives the time bench by bench. ``make`` alone
 (the model at tt) takes 3 to 5 CPU-minutes.
 
 Open items
 ----------
 
 ``signoff/pending`` lists what is not met, and CI prints it. The offset with
-mismatch is not met (0 mV decodes as +0.125 to -1.0 mV over four draws at tt
-against +-0.3 mV), the sign-off's CPU time is over its budget, and int2's
-linear range falls short of the plan at one crossed corner. The channel deck
-can stop with "Timestep too small" at a clock edge in cases outside the
-sign-off (channel note).
+mismatch is not met (0 mV decodes as +0.125 to -1.125 mV over four draws at
+tt against +-0.3 mV; two attempts recorded), the sign-off's time is over its
+budget after three attempts, and int2's linear range falls short of the plan
+at one crossed corner. The channel deck can stop with "Timestep too small" at
+a clock edge in cases outside the sign-off (channel note).

@@ -71,6 +71,16 @@ hand copy, and copies with the adc_bridge delays at 0.2 ns, with
 cut). The channel note keeps the run with the others of its kind. The
 sign-off's own offset runs (tt, samples 1 and 2) end normally.
 
+With the deck at ngspice's usual trtol of 7 (commit 0fde514 on; channel
+note) the sign-offs of commits 0fde514 and 0da7aac decode samples 1 and 2 at
+tt as +0.125 and -0.625 mV, as before. ``signoff sim`` at commit 0fde514 ran
+the ss_cold draws to their end, -0.250 mV (sample 1) and -1.000 mV
+(sample 2, -1.125 at trtol 1), and the two further draws at tt as -0.875
+and -1.125 mV (-1.000 each at trtol 1). The tolerance thus moves a draw by
+up to 0.125 mV, two steps of the 160-cycle mean. Of the ten draws run so
+far (four at tt, two at each other corner), eight read below -0.1 mV at
+either tolerance.
+
 Runs
 ----
 

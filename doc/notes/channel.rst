@@ -14,11 +14,12 @@ the chopper period, which would bias the 256-cycle mean.
 
 The bench is a command, ``benches/channel_bench.py``. It writes the deck
 ``benches/channel.sp`` with its includes inlined onto the sign-off's header and
-netlist (which hold the leaf cells, the extracted DAC array among them), runs
-it, takes the settling time and the decoded input from the code waveform with
-``benches/settle.py``, then runs the model's characterisation and the model
-at the same corner and prints the difference of the two decoded inputs as
-``dc_agree_mv``. It exits non-zero when ngspice reports an error or a stop,
+netlist (which hold the leaf cells, the extracted DAC array among them),
+starts it, and while it runs makes the model's block runs and runs the model
+at the same corner, one ngspice run at a time in folders of their own. It
+then takes the settling time and the decoded input from the code waveform
+with ``benches/settle.py`` and prints the difference of the two decoded
+inputs as ``dc_agree_mv``. It exits non-zero when ngspice reports an error or a stop,
 or when a figure is missing.
 
 Each run is as long as its row's window. The loop logic releases dac_fast

@@ -30,8 +30,10 @@ array is the netlist extracted from its drawn layout. The model figures are
 from the real-number model of the channel, whose parameters come from block
 runs of those cells at the same corner. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit 04e7b68, whose cells are those of commit
-8c8b44d; the two sign-offs gave the same figures. The noise figure is an estimate from
+`signoff/copdds.toml`) at commit 0da7aac, whose cells are those of commit
+8c8b44d. Its channel deck runs at ngspice's usual truncation-error tolerance,
+which moved a few transistor figures by less than a quarter of their
+margins against earlier sign-offs (channel note in `doc/notes/channel.rst`). The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
 periodic noise analysis, and the model's noise is sized from it. Corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
@@ -42,17 +44,17 @@ tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
 | SNDR, 20 mVpp 1 kHz on 40 mV (dB) | model | 57.98 | 56.27 | 55.03 | 58.41 | at least 55 | `model` |
 | Dynamic range (dB) | model | 74.56 | 74.88 | 74.01 | 74.72 | at least 68 (stretch) | `model` |
 | THD, 80 mVpp 1 kHz on 40 mV (%) | model | 0.031 | 0.029 | 0.021 | 0.010 | at most 1 (stretch) | `model` |
-| Decoded 40 mV, model less transistors (mV) | model and schematic | 0.235 | 0.391 | 0.234 | 0.235 | at most 1 | `channel` |
-| Decoded input for 40 mV, whole channel (mV) | schematic | 39.61 | 44.92 | 33.13 | 31.41 | 38 to 42 at tt, 30 to 50 | `channel` |
-| Wake settling after pd release (us) | schematic | 8.67 | 9.35 | 8.67 | 7.30 | at most 20 | `channel` |
-| Analog supply power in conversion (uW) | schematic | 46.0 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
+| Decoded 40 mV, model less transistors (mV) | model and schematic | 0.235 | 0.312 | 0.156 | 0.235 | at most 1 | `channel` |
+| Decoded input for 40 mV, whole channel (mV) | schematic | 39.61 | 45.00 | 33.20 | 31.41 | 38 to 42 at tt, 30 to 50 | `channel` |
+| Wake settling after pd release (us) | schematic | 8.67 | 9.25 | 8.67 | 7.30 | at most 20 | `channel` |
+| Analog supply power in conversion (uW) | schematic | 45.9 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
 | Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | schematic | 7.2 | 7.2 | 8.4 | 7.7 | at most 9 | `noise` |
 | Power-down current (uA) | schematic | 0.013 | 0.005 | 0.035 | 0.24 | at most 1 | `powerdown` |
 | Bias start-up after pd release (us) | schematic | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
 | Bias start-up after a 50 us supply ramp (us) | schematic | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
 | Follower loop phase margin (deg) | schematic | 72 | 70 | 74 | 76 | at least 60 | `gm1_loops` |
 | Common-mode loop phase margin (deg) | schematic | 98 | 100 | 99 | 97 | at least 60 | `gm1_loops` |
-| Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.50, 110.94 | | | at most 20; 98.9 to 120.9 | `wake` |
+| Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.31, 111.25 | | | at most 20; 98.9 to 120.9 | `wake` |
 | Wake into -100 mV: settling (us), decoded (mV) | schematic | | | | 9.35, -77.81 | at most 20; -92.2 to -75.4 | `wake` |
 | Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | schematic | +0.125, -0.625 | | | | -0.3 to 0.3 | `offset` |
 | Failed checks of the logic bench around the model; unknown outputs after reset | logic, model | 0; 0 | | | | 0; 0 | `logic` |
@@ -71,12 +73,13 @@ edges move with int1's voltage, set it; the steering switches were narrowed
 to 0.22 um to cut the second (model note in `doc/notes/model.rst`).
 
 The offset row is not met. Its second mismatch sample decodes 0 mV as
--0.625 mV at tt, two further draws at tt gave -1.0 mV each, and `make offset`
-gave -1.125 to +0.25 mV at the other corners, so about -0.6 mV is common to
-every draw. The offset record in `doc/offset.rst` gives where the error
-comes from: int2's input offset, held on int1, turned into input offset by
-the same two leaks. One of those runs (ss_cold, sample 1) stopped with
-"Timestep too small" at reltol 1e-4; the channel note keeps it.
+-0.625 mV at tt, and further draws gave -1.125 to +0.25 mV; most read below
+zero. The offset record in `doc/offset.rst` gives where the error comes
+from: int2's input offset (a sigma of 34 mV at tt, most of it from its
+mirror), held on int1 by the loop, turned into input offset by the same two
+leaks at about 0.037 mV per mV. Two fixes were tried and not kept; the
+second, int2's mirror at four times its area, halved int2's offset but left
+the second sample at -0.375 to -0.500 mV.
 
 ![Model output spectrum at tt](doc/plots/model_spectrum_tt.png)
 
@@ -117,10 +120,11 @@ make plots    # the datasheet's plots from the runs of the last sign-off
 ```
 
 `make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
-whole-channel run with its block runs and model takes 50 to 53 CPU-minutes on
+whole-channel run with its block runs and model takes 33 to 37 CPU-minutes on
 the machine of this landing.
-`make test` took 67 minutes on 8 cores and about 400 CPU-minutes, against
-the 30 minutes that CI aims at (`doc/cpu_time.rst`). The crossed-corner and
+`make test` took 53 minutes on 8 cores and 288 CPU-minutes, against the 40
+minutes and 210 CPU-minutes that the project allows itself and the 30
+minutes that CI aims at (`doc/cpu_time.rst`). The crossed-corner and
 sweep targets are not part of CI; their results are recorded in
 `doc/crossed_corners.rst`. `make study` runs the loop study alone.
 
