@@ -71,10 +71,9 @@ plots: $(ARRAY)
 	$(PYTHON) doc/plots/plot_wake.py $(RUNS)/channel/tt/code.txt doc/plots/wake_tt.png
 	$(KLAYOUT) -r doc/plots/plot_idac_array.py
 
-# The unit tests and the two sign-offs need nothing of each other, so the unit tests and
-# the DAC array's sign-off run beside the channel's, which takes longest.
-test: $(VVP) $(ARRAY) deps
-	$(MAKE) --no-print-directory -j3 unit signoff-array signoff-channel
+# One after the other: each sign-off fills every core, and the unit tests run beside it
+# delayed the sign-off's short benches by more than they saved (CPU time record).
+test: unit layout signoff
 
 unit: $(VVP) deps
 	$(PYTHON) -m pytest -q tests

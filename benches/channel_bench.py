@@ -56,10 +56,9 @@ def start_transistors(folder):
     deck = write_deck(folder)
     print("channel: running the transistor channel", flush=True)
     log = folder / "channel.log"
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                               stdout=handle, stderr=subprocess.STDOUT)
-    handle.close()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
     return process, log
 
 
@@ -124,13 +123,15 @@ def main():
         figures = finish_transistors(process, log)
         figures.update(settle(folder))
         transistor_mv = float(figures["decoded_mv"])
-    except (OSError, RuntimeError, KeyError, AttributeError, ValueError,
+    except (OSError, RuntimeError, KeyError, AttributeError, ValueError, ImportError,
             subprocess.CalledProcessError) as error:
         print(f"channel: {error}", file=sys.stderr)
+        return 1
+    finally:
+        # a failure of the model's part must not leave the transistor run behind
         if process is not None and process.poll() is None:
             process.kill()
             process.wait()
-        return 1
 
     for name in ("settle_us", "decoded_mv", "final_code", "p_analog_uw", "p_drivers_uw",
                  "int1_cm_err_mv", "cm_reg_ua", "cpu_transistor_s"):

@@ -43,15 +43,15 @@ while (k < n - 1)
   end
   let k = k + 1
 end
-* no figure is printed when the current has no zero in the sweep, so the run fails
+* With no zero in the sweep the run prints an error and no figure, which voids it.
 if (found eq 0)
-  echo "int2_offset: no zero of the output current within +-150 mV"
+  echo "Error: int2_offset: no zero of int2's output current within +-150 mV"
 else
   let vos_mv = vos * 1e3
   echo "vos_mv = $&vos_mv"
+  let centre = 300
+  let gm2_us = (iout[centre + 20] - iout[centre - 20]) / (vx[centre + 20] - vx[centre - 20]) * 1e6
+  echo "gm2_us = $&gm2_us"
 end
-let centre = 300
-let gm2_us = (iout[centre + 20] - iout[centre - 20]) / (vx[centre + 20] - vx[centre - 20]) * 1e6
-echo "gm2_us = $&gm2_us"
 .endc
 .end

@@ -111,7 +111,7 @@ with pip when they are missing.
 make          # draws the DAC array, then runs the model at typical: block runs, SNDR, DR, THD
 make channel  # the whole channel on transistors at typical, and its agreement with the model
 make layout   # draws the DAC unit array into build/gds/idac_array.gds
-make test     # draws the array, then runs the project's tests and signs off both configurations side by side
+make test     # runs the project's tests, draws the array, then signs off both configurations
 make offset   # the offset row's runs at ss_cold, ss_hot and ff_hot: 0 mV, two mismatch samples
 make int2_offset  # int2's input offset over 40 mismatch samples at typical
 make crossed  # each block's shortest bench at the crossed corners
