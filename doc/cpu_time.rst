@@ -2,8 +2,8 @@ CPU time of the sign-off
 ========================
 
 The figures below come from one whole ``make test`` on a clean clone with
-8 cores, an empty HOME and CI=true, at commit 0da7aac: 52.8 minutes of wall
-time and 287.7 CPU-minutes (user and system time of ``.ci/run`` and
+8 cores, an empty HOME and CI=true, at commit 1ae5794: 47.4 minutes of wall
+time and 237.5 CPU-minutes (user and system time of ``.ci/run`` and
 everything it started, from ``time``), exit 0. Nothing else ran on the
 machine. The sign-off before the last change of the deck, at commit
 04e7b68, took 67 minutes and about 400 CPU-minutes.
@@ -12,55 +12,52 @@ The command benches (``channel``, ``model``, ``logic``) print
 ``cpu_bench_s``, the user CPU of the bench and every process it started, and
 ``flow`` prints ``cpu_flow_s``. The plain decks end with ``rusage``, whose
 "Total analysis time" is given for them; it follows the wall clock, so it
-overstates their CPU when more runs than cores share the machine, as in the
-first minutes of this run.
+overstates their CPU when more runs than cores share the machine.
 
 ===========  ======  =======  ======  ======  ==========================================
 Bench        tt      ss_cold  ss_hot  ff_hot  Note
 ===========  ======  =======  ======  ======  ==========================================
-channel      2181    2113     1990    2184    CPU of the bench: 37.5 us on transistors
-                                              (2050 to 2256 s of analysis), with the
+channel      1821    1696     1618    1800    CPU of the bench: 37.5 us on transistors
+                                              (1539 to 1771 s of analysis), with the
                                               block runs and the model beside it
-wake                 876              950     20 us, +100 and -100 mV
-offset       1391,                            28 us, 0 mV, mismatch samples 1 and 2
-             1237
-model        270     333      267     237     CPU: characterisation, the Verilator build
+wake                 597              716     20 us, +100 and -100 mV
+offset       1174,                            28 us, 0 mV, mismatch samples 1 and 2
+             1228
+model        236     277      203     178     CPU: characterisation, the Verilator build
                                               and ten records
-powerdown    248     247      224     254     6 us
-noise        66      142      121     55      two .noise sweeps
-gm1_loops    118     183      79      72      real bias and DAC, six loop breaks
-bias_start   9.8     9.4      8.9     11.9
-logic        45                               once: Verilator build and run, Icarus
-flow         728                              once: the OpenROAD flow on one thread
+powerdown    176     185      190     213     6 us
+noise        43      86       76      30      two .noise sweeps
+gm1_loops    84      120      53      48      real bias and DAC, six loop breaks
+bias_start   8.2     7.2      7.3     6.9
+logic        35                               once: Verilator build and run, Icarus
+flow         493                              once: the OpenROAD flow on one thread
 ===========  ======  =======  ======  ======  ==========================================
 
 The planted faults rerun their rows: the model fault runs the ``model``
 bench at four corners, the logic fault the ``logic`` bench and the bias
-fault the short ``bias_start`` bench; the faults check took 367 s of wall
-time. The unit tests took 250 s of wall time beside the sign-off, and the
-DAC array's sign-off (DRC, LVS, extraction and ten ``dac_units`` DC solves)
-about half a minute.
+fault the short ``bias_start`` bench; the faults check took 392 s of wall
+time. The unit tests ran first, and the DAC array's sign-off (DRC, LVS,
+extraction and ten ``dac_units`` DC solves) took about half a minute.
 
-In all the sign-off took 288 CPU-minutes: about 141 for the four channel
-runs, 30 for the two wake runs, 44 for the two offset runs, 18 for the
-model, 12 for the flow, about 17 for the faults (four model runs and two
+In all the sign-off took 238 CPU-minutes: about 116 for the four channel
+runs, 22 for the two wake runs, 40 for the two offset runs, 15 for the
+model, 8 for the flow, about 16 for the faults (four model runs and two
 short ones, whose CPU the sign-off does not print; estimated from the model
-bench's), and the rest for the short
-benches, the logic bench and the tests. That is still over the budget of
-210 CPU-minutes, and the 53 minutes of wall time are over both the 40
-minutes allowed and the 30 minutes that CI aims at (``ci_runtime`` on the
-pending list).
+bench's), and the rest for the short benches, the logic bench and the tests.
+That is still over the budget of 210 CPU-minutes, and the 47 minutes of wall
+time are over both the 40 minutes allowed and the 30 minutes that CI aims
+at (``ci_runtime`` on the pending list).
 
 The wall time follows the longest chain of runs. The sign-off starts runs in
 the order of its rows, eight at a time, and the project's own rows (wake,
 offset) come after the locked ones. The four channel runs took the first
-four slots from the start to 34 to 38 minutes; the other four slots took
+four slots from 2 minutes in to 28 to 32 minutes; the other four slots took
 the short benches, the model and the flow, then the wake runs and the first
-offset run at 13 to 15 minutes, and the second offset run only when the
-flow ended, 26 minutes in. It ended 46 minutes in, and the faults came
-after it. The slots other than the channel's carry about 120 CPU-minutes,
-so with the present benches they cannot end much before 35 minutes even in
-the best order.
+offset run 12 minutes in, and the second offset run only when a slot freed,
+20 minutes in. It ended 40 minutes in, and the faults came after it. The
+slots other than the channel's carry about 105 CPU-minutes, so with the
+present benches they cannot end much before 27 minutes even in the best
+order, and the faults add six.
 
 Attempt 3: the usual trtol
 --------------------------
@@ -70,24 +67,28 @@ Every run of the channel deck had printed "Reducing trtol to 1 for xspice
 1, seven times tighter than its usual 7, as soon as it holds an XSPICE
 device, and an option line cannot raise it again (channel note). The
 channel and powerdown decks now set ``xtrtol=7``. A 13 us channel run at tt
-took 349 s against 572 s by hand; in the sign-offs the transistor part of
-the channel runs went from 2977 to 3104 s (commit 04e7b68) to 2050 to
-2256 s, the wake runs from 1394 and 1460 s to 876 and 950 s, and the offset
-runs from 2370 and 2205 s to 1391 and 1237 s, about 0.6 times. The
-powerdown runs, 6 us with the loop held in power-down, did not get shorter.
-The figures that moved are in the channel note; none moved by more than a
-quarter of its row's margin.
+took 349 s against 572 s (copies run outside the sign-off). Against the
+sign-off of commit 04e7b68, the sign-off of commit 1ae5794 took 0.51 to 0.58
+times the analysis time in the channel runs' transistor part (1539 to
+1771 s against 2977 to 3104 s), 0.43 and 0.49 in the wake runs (597 and
+716 s against 1394 and 1460 s) and 0.50 and 0.56 in the offset runs (1174
+and 1228 s against 2370 and 2205 s). Those ratios mix the tolerance with the
+speed of the machine on the day: the clean-clone runs of commits 0fde514 and
+0da7aac, with the same decks, took 1821 to 2256 s for the channel's
+transistor part. The powerdown runs, 6 us with the loop held in power-down,
+took 176 to 213 s against 154 to 162 s, so the tolerance did not shorten
+them. The figures that moved are in the channel note; none moved by more
+than a quarter of its row's margin, and the three sign-offs at trtol 7 gave
+the same figures to every digit printed.
 
-Two changes of this landing were meant for the wall time and did not shorten
-it. ``make test`` runs the unit tests and the DAC array's sign-off beside the
-channel's, so the channel runs start 0.3 minutes in rather than 2.3, and the
-channel bench runs its block runs and model beside its transistor run. Both
-put more runs than cores on the machine in the first minutes, which slowed
-the short benches, so the flow started 13.6 minutes in and the second offset
-run 26.0 minutes in, against 11.9 and 24.4 minutes in the clean-clone run of
-commit 0fde514, which differed only in running the unit tests first (56.7
-minutes of wall time and 258 CPU-minutes, with hand runs at low priority
-beside it).
+Between those sign-offs, commit 0da7aac ran the unit tests and the DAC
+array's sign-off beside the channel's (``make -j3``). The extra runs on the
+machine in the first minutes slowed the short benches: the flow started
+13.6 minutes in and the second offset run 26.0 minutes in, and the whole
+took 52.8 minutes and 287.7 CPU-minutes. Commit 1ae5794 runs them first
+again (the flow at 12 and the second offset run at 20 minutes). The channel
+bench's block runs and model, which run beside its transistor run since
+commit 0fde514, stayed.
 
 Earlier attempts
 ----------------
@@ -105,7 +106,7 @@ so the deck keeps reltol 1e-4.
 Where the time goes
 -------------------
 
-A 20 us channel run at tt with ``rusage all`` (run by hand in an earlier
+A 20 us channel run at tt with ``rusage all`` (run outside the sign-off in an earlier
 landing, not kept) spent 87 % of its time in device evaluation, at 3.4
 Newton iterations per time point. In the sign-off of commit 04e7b68, at
 trtol 1, a settled cycle took about 230 time points, about 90 of them within
@@ -115,7 +116,7 @@ steering, 0.5 ns ramps from the logic), at 6 to 15 ps a step; between the
 edges the step reached its 5 ns maximum. At trtol 7 a 13 us run at tt took
 11697 time points against 19590. The time therefore goes with the number of
 MOS devices (630, of which the DAC's NOR steering holds 310) times the
-edges. Changes measured on runs like it (by hand, not kept), none of them
+edges. Changes measured on runs like it (outside the sign-off, not kept), none of them
 taken:
 
 - Two skewed inverters a unit in place of the NOR pair: 720 s to 467 s, but
@@ -124,5 +125,7 @@ taken:
   steering), but runs stop at clock edges (channel note).
 - KLU and a 20 ns maximum step: 0.93 times the time (46 us runs with the
   skewed steering).
-- In the flow, detailed routing takes 451 of its 620 s (commit 0fde514):
-  351 violations after its first pass, cleared over further passes.
+
+In the flow of commit 0fde514's sign-off, detailed routing took 451 of the
+620 s of its OpenROAD steps (the bench printed 620 s, 728 s in that of
+0da7aac): 351 violations after its first pass, cleared over further passes.

@@ -35,7 +35,7 @@ channel, whose parameters come from block runs of the same cells at the same
 corner. The logic figures come from Verilator and Icarus runs of the
 SystemVerilog, and from the OpenROAD flow. Unless a table says otherwise, the
 figures are from one whole ``make test`` on a clean clone (``signoff run`` of
-both configurations) at commit 0da7aac. Its cells are those of commit
+both configurations) at commit 1ae5794. Its cells are those of commit
 8c8b44d. Since commit 0fde514 the channel deck runs at ngspice's usual
 truncation-error tolerance (trtol 7) in place of the 1 that ngspice sets for
 decks with XSPICE devices; the channel note lists the figures that moved
@@ -303,13 +303,14 @@ draws read below zero.
 
 The offset record traces it: the loop holds int2's input offset on int1,
 and gm1's output conductance (1.84 uS against gm1's 70 uS at tt) and the
-DAC's switching turn that voltage into an input offset, about 0.037 mV per
-mV on int1. int2's offset alone has a sigma of 34 mV at tt over 40 samples
+DAC's switching turn that voltage into an input offset, about 0.03 to 0.04
+mV per mV on int1. int2's offset alone has a sigma of 34 mV at tt over 40 samples
 (bench ``int2_offset``), most of it from its NMOS mirror in weak inversion.
 Two fixes were tried and not kept: a cascode on gm1's M3 (attempt 1), which
 does not fit under int1's common mode, and int2's mirror at four times its
-area (attempt 2), which halved int2's offset and moved sample 2 to -0.375
-to -0.500 mV, still outside +-0.3 mV.
+area (attempt 2), which halved int2's offset; its sample 2 stopped with
+"Timestep too small" in the channel deck, and altered copies of that run
+decoded -0.375 to -0.500 mV, still outside +-0.3 mV.
 
 Model
 -----
@@ -485,7 +486,7 @@ corners and a 5 % derate (flow note, ``doc/notes/flow.rst``). The logic note (``
 every check.
 
 ========================================  ==============================
-Figure (sign-off of commit 0da7aac)       Value
+Figure (sign-off of commit 1ae5794)       Value
 ========================================  ==============================
 Failed checks of the logic bench          0 of 27
 Output bits unknown after reset           0
@@ -501,11 +502,11 @@ Cells, area                               1298 (without fill), 17834 um2
 CPU time
 --------
 
-The sign-off of commit 0da7aac took 288 CPU-minutes and 53 minutes on 8
+The sign-off of commit 1ae5794 took 238 CPU-minutes and 47 minutes on 8
 cores, against the 210 CPU-minutes and 40 minutes that the project allows
 itself (about 400 and 67 before the channel deck took ngspice's usual
-trtol). ``doc/cpu_time.rst`` gives the time bench by bench. ``make`` alone
-(the model at tt) takes 3 to 5 CPU-minutes.
+trtol). The CPU time record gives the time bench by bench. ``make`` alone
+(the model at tt) takes 4 to 5 CPU-minutes.
 
 Open items
 ----------

@@ -248,7 +248,7 @@ the bench named beside it.
        iterations failing down to the minimum step (channel note). reltol
        1e-4 alone made the stops rarer but did not end them: one of the
        eight offset runs (ss_cold, mismatch sample 2, 36.18 us) stopped the
-       same way, and it stopped there again in a hand copy. With KLU that
+       same way, and it stopped there again in a copy of it. With KLU that
        copy ran its whole 38 us (and decoded the same -0.75 mV as the other
        corners' sample 2), as did a probed copy at tt that had stopped at
        12.2 us. The device or node is not named.
@@ -365,8 +365,8 @@ added a device to each side of gm1 and changed no line of the plan; it was not k
        at tt in the two mismatch samples), and M3's output conductance
        (1.8 uS each side at 6 uA, gm/gds about 40) puts about 1 MOhm across
        int1: 214 to 258 uV of input offset per 10 mV on int1 over the
-       corners. The DAC alone, held the same way (by hand, operating
-       points), moved 0.005 nA for 20 mV.
+       corners. The DAC alone, held the same way (operating
+       points of a copy), moved 0.005 nA for 20 mV.
      - Not fixed. A cascode on each M3 (attempt 1 of the offset row, offset
        note) cut the leak to 19 to 36 uV per 10 mV, but the offset row got
        worse in both samples (-0.25 to -2.0 mV) and 40 mV decoded as

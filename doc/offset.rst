@@ -66,20 +66,21 @@ the sign-off judge every sample, so both parts must come down.
 The run at ss_cold with sample 1 stopped with "Timestep too small" at
 7.862 us, at reltol 1e-4 with the KLU solver, on the falling clock edge,
 about four cycles after the integrators left reset. It repeats exactly in a
-hand copy, and copies with the adc_bridge delays at 0.2 ns, with
+copy, and copies with the adc_bridge delays at 0.2 ns, with
 ``maxord = 1`` or without KLU ran past that point (to 9 us, where they were
 cut). The channel note keeps the run with the others of its kind. The
 sign-off's own offset runs (tt, samples 1 and 2) end normally.
 
 With the deck at ngspice's usual trtol of 7 (commit 0fde514 on; channel
-note) the sign-offs of commits 0fde514 and 0da7aac decode samples 1 and 2 at
+note) the sign-offs of commits 0fde514, 0da7aac and 1ae5794 decode samples 1 and 2 at
 tt as +0.125 and -0.625 mV, as before. ``signoff sim`` at commit 0fde514 ran
 the ss_cold draws to their end, -0.250 mV (sample 1) and -1.000 mV
 (sample 2, -1.125 at trtol 1), and the two further draws at tt as -0.875
 and -1.125 mV (-1.000 each at trtol 1). The tolerance thus moves a draw by
 up to 0.125 mV, two steps of the 160-cycle mean. Of the ten draws run so
-far (four at tt, two at each other corner), eight read below -0.1 mV at
-either tolerance.
+far (four at tt, two at each other corner; ss_hot and ff_hot only at trtol
+1, ss_cold sample 1 only at trtol 7, the rest at both), eight read below
+-0.1 mV at every tolerance they ran at.
 
 Runs
 ----
@@ -113,7 +114,7 @@ with the KLU solver it ran to its end (channel note). The row stands on the
 pending list with these figures.
 
 The offsets are no artefact of the window. Read from each run's code waveform
-(``code.txt``, by hand with NumPy), over every window from 64 to 178
+(``code.txt``, read with NumPy outside the sign-off), over every window from 64 to 178
 cycles after the gate line settled, each run's mean stays within 0.025 codes
 (0.25 mV) of its 160-cycle mean, and in sample 2 the accumulated code error
 (sum of code - 15.5) falls steadily, by 13.5 to 18 codes over 159 to 178
@@ -146,7 +147,7 @@ int1n, about 31 x 10.24 MHz x 10 fF = 3 uS across the integrator. The loop
 settles where int2 sees no net input, so int1 holds int2's input offset, and
 that leak would turn it into an offset at the input (about 0.05 mV per mV on
 int1 with gm1's 67 uS a code). Three runs of the channel deck at tt (26 us,
-by hand from the sign-off's decks, not kept) printed the mean of int1's
+copied from the sign-off's decks, not kept) printed the mean of int1's
 differential voltage from 22 to 26 us:
 
 ==============================  ===============  ============================
@@ -165,7 +166,7 @@ the capacitance on x left the code sequence of sample 2 all but unchanged
 double. The switched x capacitance is therefore not the cause.
 
 gm1 alone passes its own offset through the choppers almost untouched. A
-copy of ``gm1_chop`` at 0 mV (by hand, not kept), with int1 held at 0.35 V
+copy of ``gm1_chop`` at 0 mV (not kept), with int1 held at 0.35 V
 on both sides and four fixed-seed mismatch samples at tt, gave an unchopped
 output offset of 83, 38, -3.7 and 5.8 nA and a chopped residual of 0.48,
 -1.06, 1.50 and -0.94 nA, which is at most 0.02 mV at the input. Those
@@ -180,7 +181,7 @@ that was first taken for the cause. ``gm1_gain`` now holds int1 10 mV apart
 either way in both chopper phases at zero input and prints the input offset
 that this makes (``int1_leak_uv_per_10mv``): 255, 258, 236 and 214 uV per
 10 mV at tt, ss_cold, ss_hot and ff_hot. The current comes from the two M3
-drains (gds 1.8 uS each at 6 uA); the DAC held the same way (by hand,
+drains (gds 1.8 uS each at 6 uA); the DAC held the same way (a copy,
 operating points) moved 0.005 nA for 20 mV. With int1 at +8.5 and -11.8 mV
 that is +0.2 and -0.3 mV, less than the 1 mV between the two samples.
 
@@ -214,7 +215,7 @@ are those of the cell as it is.
 Where the error sits: the DAC's current against its code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two copies of the offset deck at tt (by hand, not kept; with the M3 cascodes
+Two copies of the offset deck at tt (not kept; with the M3 cascodes
 of attempt 1, run to 26 us) put 0 V sources on the DAC's two outputs and on
 C1's terminal, so the mean DAC current, the mean current into C1 and the mean
 code could be read over one window (20 to 26 us). The copy of sample 1
@@ -252,7 +253,7 @@ The runs below, on the cell as it is, show that the DAC's error follows
 int1's differential voltage, which was -33 mV in sample 2 and -7 mV in
 sample 1 over that window.
 
-The same probed deck on the cell as it is (four hand copies of the sign-off's
+The same probed deck on the cell as it is (four copies of the sign-off's
 offset runs of commit 3dd457a, with KLU, run to 26 us, not kept) splits the
 mean code in the same way. Each column adds up: the DAC's current from the
 mean code equals twice the mean current into C1, less gm1's mean output, less
@@ -284,7 +285,7 @@ differential voltage small (int2's offset), or remove both leaks; that is a
 change of int2 or of the plan, and it gets a design review first.
 
 ``dac_edges`` with the kit's mismatch (eight seeds at tt, copies of the
-bench by hand, not kept) gave 164, 106, 93, 47, 41, 54, 97 and 137 ps of
+bench, not kept) gave 164, 106, 93, 47, 41, 54, 97 and 137 ps of
 pulse-length error for the one unit it switches, all of one sign, against
 6 ps without mismatch: 0.06 to 0.26 mV if every unit had it. That is more
 than the bench's nominal figure, but one unit switching alone does not reach
@@ -311,8 +312,9 @@ The bench ``int2_offset`` (``make int2_offset``, not part of the sign-off)
 sweeps int1's differential voltage about vcm1 with int2's output held at
 vref and its own bias block, and prints the voltage at which int2's output
 current is zero, which is what the loop holds on int1. Over 40 fixed-seed
-mismatch samples (``signoff sim``, samples 1 to 40, schematic, commit
-0fde514) its sigma is 33.9 mV at tt, 39 at ss_cold, 33 at ss_hot and 26.9 at
+mismatch samples (``signoff sim``, samples 1 to 40, schematic, at each
+corner, on commit 0fde514 with the bench added as it was committed in
+0da7aac) its sigma is 33.9 mV at tt, 39 at ss_cold, 33 at ss_hot and 26.9 at
 ff_hot. Hand copies of it at tt (samples 1 to 40, a sweep of only
 +-60 mV, not kept) with one group of devices at four times its area and the
 same W/L put nearly all of it in the NMOS mirror. In the cell as it is 36 of
@@ -329,12 +331,16 @@ What the row needs
 ~~~~~~~~~~~~~~~~~~
 
 The two samples of the sign-off fit offset = -0.19 mV + 0.037 x (int1p -
-int1n) (int1 at +8.5 and -11.8 mV, offsets +0.125 and -0.625 mV). The slope
-is the leak across int1 over gm1's transconductance: the characterisation
-puts gm1's leak at 1.84 uS and the DAC's switching slope at 0.09 uS at tt,
-against about 70 uS. With int1 at minus int2's offset, the offset at the
-input has a sigma of about 0.037 x 34 mV = 1.2 mV, four times the row's
-0.3 mV. Meeting the row for most draws needs the product of int2's offset
+int1n) (int1 at +8.5 and -11.8 mV in copies of those runs, offsets +0.125
+and -0.625 mV). The slope is the leak across int1 over gm1's
+transconductance. The characterisation puts gm1's leak at 1.84 uS and the
+DAC's switching slope at 0.09 uS at tt, against about 70 uS, which gives
+0.028; the fit through two points holds the rest of the DAC's error in the
+loop (1.2 to 2.3 nA per mV in the probed runs above, with the earlier,
+wider switches) and the samples' other
+differences. With int1 at minus int2's offset, the offset at the input has
+a sigma of 0.028 to 0.037 times 34 mV, 1.0 to 1.3 mV, three to four times
+the row's 0.3 mV. Meeting the row for most draws needs the product of int2's offset
 and the leak cut about tenfold:
 
 - int2's offset by sizing: the mirror's share falls only with the square

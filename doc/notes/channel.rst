@@ -83,7 +83,7 @@ Runs stopped at clock edges
    the one at ss_cold with sample 2 stopped in the same way, 49.2 ns into a
    cycle, on the falling clock edge.
 
-   The deck now sets ``option klu``. Of three hand copies of that ss_cold run
+   The deck now sets ``option klu``. Of three copies of that ss_cold run
    (38 us, the cell of the previous landing), the one with the default solver
    stopped at 36.183 us as before, and the one with KLU and the one with a
    1 TOhm shunt on every node (``rshunt = 1e12``) ran to their end; both
@@ -146,7 +146,7 @@ Looser tolerance with KLU
 Stop at reltol 1e-4
    ``make offset`` with the present cells stopped at ss_cold with mismatch
    sample 1 at 7.862 us, at reltol 1e-4 with KLU, on the falling clock edge
-   (offset record). A hand copy stops at the same time. Copies with the
+   (offset record). A copy of it stops at the same time. Copies with the
    adc_bridge delays at 0.2 ns, with maxord = 1, or without KLU ran past it
    to 9 us. The deck's stops are therefore not confined to 1e-3. Every run of
    the sign-off of commit 04e7b68 reached its end, so the sign-off's rows
@@ -159,7 +159,7 @@ Time steps seven times too fine
    circuit from its usual 7 to 1 whenever it holds XSPICE devices (here the
    bridges and the d_cosim logic), and an option line's ``trtol`` does not
    override it, which is why a larger ``trtol`` changed nothing before. The
-   shell variable ``xtrtol`` does. Two hand copies of the channel deck at tt
+   shell variable ``xtrtol`` does. Two copies of the channel deck at tt
    and 40 mV, cut to 13 us, took 572 s at trtol 1 and 349 s with
    ``set xtrtol=7`` (19590 against 11697 time points), with the same code
    in 130 of their 132 cycles and the same power to 0.01 uW. The channel
@@ -169,15 +169,20 @@ Time steps seven times too fine
    it. Against the sign-off of commit 04e7b68 (trtol 1), the four channel
    runs gave the same settling times except ss_cold (9.254 against
    9.352 us, one cycle), decoded inputs equal or within 0.08 mV (ss_cold
-   45.000 against 44.922, ss_hot 33.203 against 33.125), power within
-   0.03 uW and agreement with the model within 0.08 mV (0.312 against 0.391
-   at ss_cold, 0.156 against 0.234 at ss_hot). The wake run into -100 mV
+   45.000 against 44.922, ss_hot 33.203 against 33.125), analog power
+   within 0.03 uW, the drivers' vdd_d power within 0.09 uW (4.46 against
+   4.38 uW at ff_hot), int1's common mode within 0.03 mV, and agreement with
+   the model within 0.08 mV (0.312 against 0.391 at ss_cold, 0.156 against
+   0.234 at ss_hot). The powerdown runs gave currents within 1 % of those
+   at trtol 1. The wake run into -100 mV
    at ff_hot and the two offset runs gave the same figures to every digit
    printed, and the wake run into +100 mV at ss_cold settled in 11.305
    against 11.500 us and decoded 111.25 against 110.94 mV. Each difference
-   is under a quarter of its row's margin. The transistor part of each channel run took
-   1821 to 2064 s of analysis against 2977 to 3104 s, on a machine carrying
-   hand runs beside the sign-off. Five cases beside them, run at the lowest
+   is under a quarter of its row's margin. The transistor part of each
+   channel run took 1821 to 2064 s of analysis against 2977 to 3104 s, on a
+   machine carrying other runs beside the sign-off. The sign-offs of commits
+   0da7aac and 1ae5794 gave the same figures as that of 0fde514 to every
+   digit printed. Five cases beside them, run at the lowest
    priority with ``signoff sim`` at the same commit, also ran to their end:
    +95 mV at ff_hot (mean code 23.016, decoded 75.16 mV, 0.39 mV from the
    model; a run at trtol 1 of an earlier landing gave 22.977), and 0 mV
@@ -192,9 +197,10 @@ Input limiting of the bridges
    counts every limited iteration as unconverged. The deck's adc_bridge
    senses clk, rst_n, pd and q, which swing rail to rail at every edge, and
    every stop so far fell on the step in which the clock crossed half of
-   vdd_d. ``.options convabsstep=10`` lifts the limit. Hand copies of three
-   stopped runs, each beside an unchanged copy that stopped again at the
-   same time, ran to their end with it: the ss_cold offset run with sample 1
+   vdd_d. ``.options convabsstep=10`` lifts the limit. Copies of three
+   stopped runs ran to their end with it, where unchanged copies stop again
+   at the same time (run beside them for the two at reltol 1e-3, and in the
+   offset record for the third): the ss_cold offset run with sample 1
    at reltol 1e-4 and trtol 1 (past 7.862 us, to 9 us), and at reltol 1e-3
    and trtol 1 the tt offset run with sample 1 (past 12.7452 us, to 13.5 us)
    and the channel at ff_hot and 40 mV (past 19.9733 us, to 20.5 us). It is

@@ -236,7 +236,7 @@ Charge of the steering edges
    0.06 mV. The sel inverter that feeds the second NOR is the cause: the
    int1n switch sees one inverter delay more than the int1p switch on both
    edges, and that delay is longest at the slow corners. Copies of the deck
-   with the steering cell edited by hand (not kept in the project) gave -77,
+   with the steering cell changed (not kept in the project) gave -77,
    -26, -64 and -4 ps with that inverter three times as wide, and -35, 2, -18
    and 12 ps with the first NOR fed through an always-on pass gate, which
    matches the inverter's delay. Neither is built yet: any

@@ -117,8 +117,8 @@ plus 60. One record takes 3 to 12 s. In the sign-off of commit 8c8b44d the
 whole bench took 211 to 307 CPU seconds a corner, 134 to 230 of them the
 characterisation.
 
-The ``channel`` bench runs the same characterisation after its transistor
-run and the model from power-down on the transistor deck's timing (rst_n at
+The ``channel`` bench runs the same characterisation beside its transistor
+run (since commit 0fde514; after it before) and the model from power-down on the transistor deck's timing (rst_n at
 0.5 us, pd released at 1 us, 37.5 us), and compares the two decoded inputs
 over the last 256 cycles (``dc_agree_mv``). In the sign-off of commit
 8c8b44d the model read 0.23 to 0.39 mV above the transistors at every

@@ -147,7 +147,7 @@ Integrated totals of kit devices
    integrates the noise1 densities itself with ``integ``. Note also that the PSP model
    names two of its generators ``flicker``, so a generator cannot be taken by name.
 
-A chopped list by hand
+A chopped list written out
    The first deck named its chopped devices in one list, which also held the common-mode
    amplifier and gm1's bias legs although they sit outside the choppers, and a gm1 device
    missing from it fell silently into the unchopped part. The classes now follow where each

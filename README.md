@@ -30,10 +30,10 @@ array is the netlist extracted from its drawn layout. The model figures are
 from the real-number model of the channel, whose parameters come from block
 runs of those cells at the same corner. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit 0da7aac, whose cells are those of commit
+`signoff/copdds.toml`) at commit 1ae5794, whose cells are those of commit
 8c8b44d. Its channel deck runs at ngspice's usual truncation-error tolerance,
 which moved a few transistor figures by less than a quarter of their
-margins against earlier sign-offs (channel note in `doc/notes/channel.rst`). The noise figure is an estimate from
+margins against earlier sign-offs (channel note, Design failures). The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
 periodic noise analysis, and the model's noise is sized from it. Corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
@@ -77,9 +77,10 @@ The offset row is not met. Its second mismatch sample decodes 0 mV as
 zero. The offset record in `doc/offset.rst` gives where the error comes
 from: int2's input offset (a sigma of 34 mV at tt, most of it from its
 mirror), held on int1 by the loop, turned into input offset by the same two
-leaks at about 0.037 mV per mV. Two fixes were tried and not kept; the
-second, int2's mirror at four times its area, halved int2's offset but left
-the second sample at -0.375 to -0.500 mV.
+leaks at about 0.03 to 0.04 mV per mV. Two fixes were tried and not kept;
+the second, int2's mirror at four times its area, halved int2's offset, but
+its second sample stopped with "Timestep too small" in the channel deck, and
+altered copies of that run decoded -0.375 to -0.500 mV.
 
 ![Model output spectrum at tt](doc/plots/model_spectrum_tt.png)
 
@@ -120,11 +121,11 @@ make plots    # the datasheet's plots from the runs of the last sign-off
 ```
 
 `make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
-whole-channel run with its block runs and model takes 33 to 37 CPU-minutes on
+whole-channel run with its block runs and model takes 27 to 37 CPU-minutes on
 the machine of this landing.
-`make test` took 53 minutes on 8 cores and 288 CPU-minutes, against the 40
+`make test` took 47 minutes on 8 cores and 238 CPU-minutes, against the 40
 minutes and 210 CPU-minutes that the project allows itself and the 30
-minutes that CI aims at (`doc/cpu_time.rst`). The crossed-corner and
+minutes that CI aims at (CPU time of the sign-off, in `doc/`). The crossed-corner and
 sweep targets are not part of CI; their results are recorded in
 `doc/crossed_corners.rst`. `make study` runs the loop study alone.
 
