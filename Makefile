@@ -6,7 +6,7 @@ VVP := build/rtl/loopctl
 ARRAY := build/gds/idac_array.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all model deps logic layout channel study test unit signoff signoff-array signoff-channel offset int2_offset crossed sweep plots clean
+.PHONY: all model deps logic layout channel study test unit signoff offset int2_offset crossed sweep plots clean
 
 all: model
 
@@ -78,12 +78,8 @@ test: unit layout signoff
 unit: $(VVP) deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: signoff-array signoff-channel
-
-signoff-array: $(ARRAY)
+signoff: $(VVP) $(ARRAY) deps
 	signoff run signoff/idac_array.toml
-
-signoff-channel: $(VVP) $(ARRAY) deps
 	signoff run $(CONFIG)
 
 clean:
