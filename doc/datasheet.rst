@@ -66,7 +66,9 @@ inn           in     reference electrode, 0.30 V
 clk           in     10.24 MHz sampling clock
 rst_n         in     power-on reset, active low, asynchronous
 pd            in     power-down, active high; stops the bias at once and
-                     resets the logic through a two-stage synchroniser
+                     resets the logic through a two-stage synchroniser on
+                     clk, so clk must run for at least two cycles while pd
+                     is high
 code[4:0]     out    feedback code (FB-ACC), 0 to 31
 out_acc[7:0]  out    output accumulator (OUT-ACC), reset to 128 at capture
 offset_code   out    code captured at the end of the wake-up (5 bits)
@@ -100,9 +102,12 @@ Conversion
    product's third-order CIC decimator (outside the macro) is 20 kS/s.
 
 Power-down and wake-up
-   While rst_n is low or pd is high, every register holds its reset value
-   (code 16, sel 0, chop 0, int_rst 1, dac_fast 1, cmp_en 0, out_acc 128,
-   offset_code 0, captured 0, ovr 0) and the bias is off. When pd falls, the
+   While rst_n is low, or once pd has been high for two clock cycles, every
+   register holds its reset value (code 16, sel 0, chop 0, int_rst 1,
+   dac_fast 1, cmp_en 0, out_acc 128, offset_code 0, captured 0, ovr 0) and
+   the bias is off. With clk stopped, a high pd stops the bias but the
+   registers keep their conversion values, and no wait or capture follows
+   the release unless rst_n is pulsed. When pd falls, the
    logic waits 64 cycles (6.25 us) with the integrators in reset while the
    bias starts, then releases int_rst and enables the comparator, and the
    code tracks the input at one step a cycle. The DAC's gate-line bypass
@@ -190,7 +195,9 @@ Results
      - 8.4
      - 7.7
      - at most 9
-   * - Power-down current, vdd (uA)
+   * - Power-down current, vdd (uA), mean from 3 to 6 us after the
+       supplies ramp from zero, before the leakage has settled; the settled
+       current is higher at ff_hot
      - schematic
      - 0.013
      - 0.005
@@ -407,6 +414,10 @@ Comparator (uVrms)                        0.04   0.07     0.06    0.02
 Power-down current, vdd (uA)              0.013  0.005    0.035   0.242
 Power-down current, vdd_d (uA)            0.003  0.000    0.002   0.114
 ========================================  =====  =======  ======  ======
+
+The power-down currents are the mean from 3 to 6 us after the supplies ramp
+from zero with pd high (bench ``powerdown``), before the leakage has settled;
+the settled current is higher at ff_hot.
 
 Blocks
 ------

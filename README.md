@@ -49,7 +49,7 @@ tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
 | Wake settling after pd release (us) | schematic | 8.67 | 9.25 | 8.67 | 7.30 | at most 20 | `channel` |
 | Analog supply power in conversion (uW) | schematic | 45.9 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
 | Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | schematic | 7.2 | 7.2 | 8.4 | 7.7 | at most 9 | `noise` |
-| Power-down current (uA) | schematic | 0.013 | 0.005 | 0.035 | 0.24 | at most 1 | `powerdown` |
+| Power-down current (uA), mean from 3 to 6 us after the supplies ramp from zero, before the leakage has settled; the settled current is higher at ff_hot | schematic | 0.013 | 0.005 | 0.035 | 0.24 | at most 1 | `powerdown` |
 | Bias start-up after pd release (us) | schematic | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
 | Bias start-up after a 50 us supply ramp (us) | schematic | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
 | Follower loop phase margin (deg) | schematic | 72 | 70 | 74 | 76 | at least 60 | `gm1_loops` |
