@@ -9,14 +9,14 @@ vpd pd 0 0
 vref vref 0 0.45
 
 * stimulus
-* One DAC code steps int1 by Iu*R_Z1 = 66.6 mV, fed through the source impedance of
+* One DAC code steps int1 by Iu*R_Z1 = 33.3 mV, fed through the source impedance of
 * the first integrator. The held copy gets its differential input from vid. Both sit
 * at vcm1, the common mode that gm1 holds at int1.
-vstep step 0 pwl(0 0 2u 0 2.001u 66.6m)
+vstep step 0 pwl(0 0 2u 0 2.001u 33.3m)
 ep int1ps cm step 0 0.5
 en int1ns cm step 0 -0.5
-rp int1ps int1p 100k
-rn int1ns int1n 100k
+rp int1ps int1p 50k
+rn int1ns int1n 50k
 vrst rst 0 pwl(0 {vdd_d} 1u {vdd_d} 1.001u 0)
 vid id 0 0
 eph int1ph cm id 0 0.5

@@ -102,6 +102,11 @@ hsense2 sense2 0 vhold2 1e6
 .csparam comp_noise_mvrms = 2
 .csparam fs = 10.24e6
 
+* A 1 TOhm shunt on every node lets the held int2 copy find its operating point at
+* ss_cold, where gmin and source stepping fail without it. It moves no printed figure
+* at tt beyond the fifth digit.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 echo "noise: the figures are an estimate from .noise with the choppers held in one phase"
@@ -115,7 +120,7 @@ set gm1_outside = ( xmref.nsg13_lv_pmos xrref.nr1 xrsm.nr1 xmcassrc.nsg13_lv_pmo
 set gm1_left_out = ( xmrst.nsg13_lv_nmos )
 * not summed by name: C1 and the common-mode feed-forward capacitors, whose 55 mOhm
 * series resistors fall in the rest
-set gm1_capacitor = ( xc1 xccma xccmb )
+set gm1_capacitor = ( xc1a xc1b xccma xccmb )
 
 * operating point
 op
@@ -132,7 +137,7 @@ echo "v_int2 = $&v_int2"
 
 * integrator elements as simulated, for the gains to int1 and int2
 let r_z1 = @n.xgm1.xrzp.nr1[r_dc] + @n.xgm1.xrzn.nr1[r_dc]
-let c_1 = @c.xgm1.xc1.c1[capacitance]
+let c_1 = @c.xgm1.xc1a.c1[capacitance] + @c.xgm1.xc1b.c1[capacitance]
 let r_z2 = @n.xint2.xrz.nr1[r_dc]
 let c_2 = @c.xint2.xcint.c1[capacitance]
 set r_z1 = $&r_z1

@@ -98,9 +98,12 @@ xmswoutc da ph1n int1p vss sg13_lv_nmos w=1u l=0.13u
 xmswoutd db ph1n int1n vss sg13_lv_nmos w=1u l=0.13u
 
 * first integrator
-xrzp int1p zp vss rppd w=0.5u l=196.5u           ; 100 kOhm, rppd so that Iu*R_Z1 tracks the bias resistor
-xc1 zp zn cap_cmim w=63.2u l=63.2u               ; 6 pF
-xrzn zn int1n vss rppd w=0.5u l=196.5u
+* C1 is twice and R_Z1 half of what alpha alone needs, and int2's gm2 is doubled to
+* keep the loop, so the conductance across int1 costs half as much in band.
+xrzp int1p zp vss rppd w=0.5u l=98.25u           ; 50 kOhm, rppd so that Iu*R_Z1 tracks the bias resistor
+xc1a zp zn cap_cmim w=63.2u l=63.2u              ; 6 pF, two plates because one may be at most 75 um square
+xc1b zp zn cap_cmim w=63.2u l=63.2u
+xrzn zn int1n vss rppd w=0.5u l=98.25u
 
 * integrator reset
 xmrstnp rstn int_rst vdd_d vdd_d sg13_lv_pmos w=0.6u l=0.13u

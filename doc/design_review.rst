@@ -494,3 +494,52 @@ plan.
      - Row ``sndr`` (bench ``model``) at every corner; the channel rows on
        transistors with the new switches; the model note's table of
        sensitivities.
+   * - S2
+     - serious
+     - With int2's output conductance and the static noise gain in the model,
+       ss_hot read 54.87 dB: the leak across int1 sets in band.
+     - C1 12 pF, R_Z1 100 kOhm, int2's core doubled; int2's conductance is
+       characterised and has its own row.
+     - Rows ``sndr`` and ``int2_go`` (bench ``model``).
+
+Review of the loop filter scaling
+---------------------------------
+
+The change of S2 (C1 doubled, R_Z1 halved, int2's transconductance doubled
+with its core, so that alpha, beta and the proportional step stay) was
+reviewed against the specification and the plan before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - minor
+     - C1 as one cap_cmim of 89.4 by 89.4 um exceeds the kit's largest MIM
+       plate (75 by 75 um), so it simulates but cannot be drawn.
+     - C1 is two plates of 63.2 by 63.2 um in parallel (``xc1a``,
+       ``xc1b``), 12.00 pF at tt.
+     - The model's characterisation reads both plates; DRC once gm1 is drawn
+       (not drawn yet).
+   * - L2
+     - serious
+     - The scaling does not touch the offset. The leak still turns int2's
+       offset, held on int1, into input offset at gm1's leak over gm1 (0.026
+       at tt), and the larger mirror cuts int2's offset only by the square
+       root of two.
+     - None in this change, which is an SNDR measure. The offset row stays
+       unmet and pending.
+     - Row ``offset`` (two samples at tt), ``make offset``, ``make
+       int2_offset``.
+   * - L3
+     - minor
+     - int2's noise referred to the input grows by about the square root of
+       two (int1's impedance halves, int2's own noise falls by that root),
+       about 8.5 uVrms in all at ss_hot against the row's 9.
+     - None needed.
+     - Row ``noise_ap`` at every corner.

@@ -384,6 +384,10 @@ def characterise(run, vin, seeded, temp, cpu):
     sink = series(int2, "int2", "int2_snk_", len(held))
     v_hi = limit(held, source, +1)
     v_lo = limit(held, sink, -1)
+    int2_go = pick(int2, "int2", "int2_go_s")
+    if not 0 < int2_go < int2_gm:
+        raise CharError(f"int2's output conductance came out as {int2_go:.3g} S against gm2 "
+                        f"{int2_gm:.3g} S")
     jump = pick(int2, "int2", "int2_step_jump_v")
     tau = pick(int2, "int2", "int2_step_area") / jump
     if not 0 < tau < 1e-6:
@@ -428,6 +432,9 @@ def characterise(run, vin, seeded, temp, cpu):
     if not 0 <= corner < 1e7:
         raise CharError(f"the unchopped spectrum gives a flicker corner of {corner:.3g} Hz")
     white = math.sqrt(top / (1 + corner / BASEBAND_TOP_HZ))
+    noise_gain = pick(noise, "noise", "noise_gain_s")
+    if not noise_gain > 0:
+        raise CharError(f"noise.sp gives gm1 a baseband gain of {noise_gain:.3g} S")
 
     # parameter table
     params = {
@@ -435,11 +442,12 @@ def characterise(run, vin, seeded, temp, cpu):
         "gm1_leak_s": leak_case, "dac_unit": units, "dac_switch_error_a": switch_error,
         "dac_switch_slope_s": switch_slope, "rz1_ohm": rz1, "c1_f": c1,
         "int2_gm_s": int2_gm, "int2_v1_zero_v": v1_zero, "int2_imax_a": int2_imax,
+        "int2_go_s": int2_go,
         "rz2_ohm": pick(dc, "dc", "rz2_ohm"), "c2_f": pick(dc, "dc", "c2_f"),
         "int2_tau_s": tau, "int2_vlo_v": v_lo, "int2_vhi_v": v_hi,
         "comp_trip_v": trip, "comp_noise_vrms": comp_noise,
         "noise_chopped_v_rthz": chopped, "noise_unchopped_v_rthz": white,
-        "noise_flicker_corner_hz": corner,
+        "noise_flicker_corner_hz": corner, "noise_gain_s": noise_gain,
     }
     sources.update({
         "gm1_vid": "model/char/dc.sp, the grid of the dc sweep of vid",
@@ -460,14 +468,16 @@ def characterise(run, vin, seeded, temp, cpu):
                               "current less the static unit sum, fitted against v1, at v1 = 0",
         "dac_switch_slope_s": "model/char/switching.sp, same tran, slope of that fit against v1",
         "rz1_ohm": "model/char/dc.sp, r_dc of xgm1.xrzp plus xgm1.xrzn at the op point",
-        "c1_f": "model/char/dc.sp, capacitance of xgm1.xc1 at the op point",
+        "c1_f": "model/char/dc.sp, capacitance of xgm1.xc1a plus xgm1.xc1b at the op point",
         "int2_gm_s": "model/char/int2.sp, dc sweep of v1 about vcm1 with the output held at vref, "
                      "slope at the zero crossing",
         "int2_v1_zero_v": "model/char/int2.sp, same dc sweep, v1 at zero output current",
         "int2_imax_a": "model/char/int2.sp, same dc sweep over +-0.4 V, least-squares tanh amplitude",
+        "int2_go_s": "model/char/int2.sp, dc sweep of the held output 20 mV either side of vref "
+                     "with v1 at int2_v1_zero_v, slope of the output current",
         "rz2_ohm": "model/char/dc.sp, r_dc of xint2.xrz at the op point",
         "c2_f": "model/char/dc.sp, capacitance of xint2.xcint at the op point",
-        "int2_tau_s": "model/char/int2.sp, tran: 20 mV step of v1 through 100 kOhm a side with the "
+        "int2_tau_s": "model/char/int2.sp, tran: 20 mV step of v1 through 50 kOhm a side (the halves of R_Z1) with the "
                       "comparator as load, area of the shortfall from the ideal jump and ramp "
                       "over the jump",
         "int2_vlo_v": "model/char/int2.sp, dc sweep of the held output at v1 = -100 mV, where the "
@@ -488,6 +498,10 @@ def characterise(run, vin, seeded, temp, cpu):
                                   "matches the density at 10 kHz and the power from 300 Hz to "
                                   "10 kHz",
         "noise_flicker_corner_hz": "model/char/noise.sp, fc of the same fit",
+        "noise_gain_s": "model/char/noise.sp, .noise at baseband: gm1's gain from the input to "
+                        "the difference of its output currents (twice the current through the "
+                        "short across int1), mean over 300 Hz to 10 kHz, which referred the "
+                        "unchopped part to the input",
     })
 
     # predicted decoded input
@@ -507,11 +521,11 @@ def characterise(run, vin, seeded, temp, cpu):
            f"at v1 = 0, slope {switch_slope * 1e9:+.3f} nA/V, fit residual "
            f"{np.std(residual) * 1e9:.2f} nA rms over v1 {v1_used.min() * 1e3:+.1f} to "
            f"{v1_used.max() * 1e3:+.1f} mV")
-    report(f"int2: gm {int2_gm * 1e6:.4f} uS, v1 zero {v1_zero * 1e3:+.3f} mV, imax "
+    report(f"int2: gm {int2_gm * 1e6:.4f} uS, output conductance {int2_go * 1e9:.2f} nS, v1 zero {v1_zero * 1e3:+.3f} mV, imax "
            f"{int2_imax * 1e9:.1f} nA, tau {tau * 1e9:.1f} ns, limits {v_lo * 1e3:+.0f} and "
            f"{v_hi * 1e3:+.0f} mV; comparator trip {trip * 1e3:+.3f} mV")
     report(f"noise: chopped {chopped * 1e9:.2f} nV/rtHz, unchopped {white * 1e9:.2f} nV/rtHz "
-           f"with corner {corner:.0f} Hz")
+           f"with corner {corner:.0f} Hz, referred through {noise_gain * 1e6:.2f} uS")
     for label, decoded in predictions:
         report(f"predicted decoded input, {label}: {decoded:.3f} mV")
         notes.append(f"Predicted decoded input for {vin * 1e3:.1f} mV, {label}: {decoded:.3f} mV "
@@ -534,9 +548,9 @@ def units_nominal(dc):
 
 ORDER = ["corner", "temp_c", "gm1_vid", "gm1_i", "gm1_chop_loss", "gm1_offset_a", "gm1_leak_s",
          "dac_unit", "dac_switch_error_a", "dac_switch_slope_s", "rz1_ohm", "c1_f", "int2_gm_s",
-         "int2_v1_zero_v", "int2_imax_a", "rz2_ohm", "c2_f", "int2_tau_s", "int2_vlo_v",
+         "int2_v1_zero_v", "int2_imax_a", "int2_go_s", "rz2_ohm", "c2_f", "int2_tau_s", "int2_vlo_v",
          "int2_vhi_v", "comp_trip_v", "comp_noise_vrms", "noise_chopped_v_rthz",
-         "noise_unchopped_v_rthz", "noise_flicker_corner_hz"]
+         "noise_unchopped_v_rthz", "noise_flicker_corner_hz", "noise_gain_s"]
 COUNTS = {"gm1_vid": 45, "gm1_i": 45, "dac_unit": 31}
 
 

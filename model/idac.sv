@@ -27,7 +27,8 @@ module idac (
 
   // draw the unchopped noise, referred to a DAC current
   // The noise is an estimate sized from the noise bench's .noise run, because the kit's
-  // devices make no noise in a transient run. Each section is a first-order low-pass of
+  // devices make no noise in a transient run. It goes back to a current through the static
+  // gain that referred it to the input there, not the chopped one. Each section is a first-order low-pass of
   // white noise with the same variance, density^2 * corner * ln 10, which sums to the
   // density^2 * corner / f of the flicker part within 6 % between the end sections.
   always @(posedge clk) begin
@@ -50,7 +51,7 @@ module idac (
         sum += section[k];
       end
       phase = (phase + 1) % SLOW_CYCLES;
-      noise_a <= gm_chopped_s * sum;
+      noise_a <= noise_gain_s * sum;
     end
   end
 

@@ -22,7 +22,8 @@ module int2 (
 
   // step through the half period with v1 on its straight line
   // The output current is held per substep; the pole follows the output node exactly
-  // while the node ramps with the charge.
+  // while the node ramps with the charge. The OTA's output conductance takes
+  // go2 (q/C2 + R_Z2 i2) from the branch current.
   always_comb begin
     real q, v, v1, i2, node_start, node_end, slope, fade;
     q = q2;
@@ -31,6 +32,7 @@ module int2 (
     for (int s = 0; s < SUBSTEPS; s++) begin
       v1 = v1_start + (v1_end - v1_start) * (s + 0.5) / SUBSTEPS;
       i2 = int2_imax_a * $tanh(int2_gm_s * (v1 - int2_v1_zero_v) / int2_imax_a);
+      i2 = (i2 - int2_go_s * q / c2_f) / (1.0 + int2_go_s * rz2_ohm);
 
       // hold the output node inside the OTA's range
       node_start = q / c2_f + rz2_ohm * i2;

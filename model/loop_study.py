@@ -22,10 +22,10 @@ def corner_values(name, step_mv, pstep_mv):
     cap = spread
     ptat = (temp + KELVIN) / (27 + KELVIN)
     iu = step_mv * 1e-3 / 30e3 * ptat / rppd
-    rz1 = 200e3 * rppd
+    rz1 = 100e3 * rppd
     rz2 = 820e3 * rhigh
-    gm2 = pstep_mv * 1e-3 / (step_mv * 1e-3 / 30e3 * 200e3 * 820e3)
-    return dict(iu=iu, r1=30e3 * rppd, rz1=rz1, c1=6e-12 * cap,
+    gm2 = pstep_mv * 1e-3 / (step_mv * 1e-3 / 30e3 * 100e3 * 820e3)
+    return dict(iu=iu, r1=30e3 * rppd, rz1=rz1, c1=12e-12 * cap,
                 rz2=rz2, c2=1.5e-12 * cap, gm2=gm2, step=iu * 30e3 * rppd)
 
 

@@ -52,6 +52,17 @@ def characterise(params):
         raise BenchError(f"characterise.py wrote no {params}")
 
 
+def parameter(params, name):
+    """One value of the parameter file."""
+    for line in params.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            if len(words) != 2:
+                raise BenchError(f"{params}: {name} has {len(words) - 1} values, expected 1")
+            return float(words[1])
+    raise BenchError(f"{params} gives no {name}")
+
+
 def records():
     """Name, tone amplitude (Vpp), input and length of every run."""
     runs = [("sndr", 0.020, VIN_DC, RECORD_CYCLES), ("thd_80", 0.080, VIN_DC, RECORD_CYCLES)]
@@ -135,6 +146,7 @@ def main():
             pool.shutdown(cancel_futures=True)
 
         values = figures(results)
+        values["int2_go_ns"] = parameter(params, "int2_go_s") * 1e9
         csv = folder / "model_spectrum.csv"
         spectrum.write_spectrum(csv, results["sndr"]["figures"])
         report(f"wrote {csv}")

@@ -16,13 +16,10 @@ package model_params;
   real dac_unit[UNITS];
   real dac_switch_error_a, dac_switch_slope_s;
   real rz1_ohm, c1_f;
-  real int2_gm_s, int2_v1_zero_v, int2_imax_a;
+  real int2_gm_s, int2_v1_zero_v, int2_imax_a, int2_go_s;
   real rz2_ohm, c2_f, int2_tau_s, int2_vlo_v, int2_vhi_v;
   real comp_trip_v, comp_noise_vrms;
-  real noise_chopped_v_rthz, noise_unchopped_v_rthz, noise_flicker_corner_hz;
-
-  // gm1's chopped transconductance at vid = 0, to refer DAC-side noise to the input
-  real gm_chopped_s;
+  real noise_chopped_v_rthz, noise_unchopped_v_rthz, noise_flicker_corner_hz, noise_gain_s;
 
   // noise switch and the gaussian pair held back by the generator
   bit noise_on = 1'b1;
@@ -31,9 +28,10 @@ package model_params;
 
   string names[$] = '{"corner", "temp_c", "gm1_vid", "gm1_i", "gm1_chop_loss", "gm1_offset_a",
       "gm1_leak_s", "dac_unit", "dac_switch_error_a", "dac_switch_slope_s", "rz1_ohm", "c1_f",
-      "int2_gm_s", "int2_v1_zero_v", "int2_imax_a", "rz2_ohm", "c2_f", "int2_tau_s",
-      "int2_vlo_v", "int2_vhi_v", "comp_trip_v", "comp_noise_vrms", "noise_chopped_v_rthz",
-      "noise_unchopped_v_rthz", "noise_flicker_corner_hz"};
+      "int2_gm_s", "int2_v1_zero_v", "int2_imax_a", "int2_go_s", "rz2_ohm", "c2_f",
+      "int2_tau_s", "int2_vlo_v", "int2_vhi_v", "comp_trip_v", "comp_noise_vrms",
+      "noise_chopped_v_rthz", "noise_unchopped_v_rthz", "noise_flicker_corner_hz",
+      "noise_gain_s"};
 
   function automatic int expected_count(input string name);
     case (name)
@@ -113,6 +111,7 @@ package model_params;
       "int2_gm_s": int2_gm_s = values[0];
       "int2_v1_zero_v": int2_v1_zero_v = values[0];
       "int2_imax_a": int2_imax_a = values[0];
+      "int2_go_s": int2_go_s = values[0];
       "rz2_ohm": rz2_ohm = values[0];
       "c2_f": c2_f = values[0];
       "int2_tau_s": int2_tau_s = values[0];
@@ -123,6 +122,7 @@ package model_params;
       "noise_chopped_v_rthz": noise_chopped_v_rthz = values[0];
       "noise_unchopped_v_rthz": noise_unchopped_v_rthz = values[0];
       "noise_flicker_corner_hz": noise_flicker_corner_hz = values[0];
+      "noise_gain_s": noise_gain_s = values[0];
       default: ;
     endcase
   endfunction
@@ -187,21 +187,20 @@ package model_params;
   endfunction
 
   function automatic void check_values(input string path);
-    int middle = GRID_POINTS / 2;
-    for (int k = 1; k < GRID_POINTS; k++)
+    for (int k = 1; k < GRID_POINTS; k++) begin
       require(gm1_vid[k] > gm1_vid[k - 1], path, "gm1_vid is not ascending");
+      require(gm1_i[k] > gm1_i[k - 1], path, "gm1_i does not rise with vid");
+    end
     require(gm1_vid[0] < -0.1 && gm1_vid[GRID_POINTS - 1] > 0.1, path,
             "gm1_vid does not span -0.110 to +0.110 V");
     require(rz1_ohm > 0 && c1_f > 0 && rz2_ohm > 0 && c2_f > 0, path,
             "R_Z1, C1, R_Z2 and C2 must be positive");
-    require(int2_gm_s > 0 && int2_imax_a > 0 && int2_tau_s >= 0, path,
-            "int2_gm_s and int2_imax_a must be positive, int2_tau_s not negative");
+    require(int2_gm_s > 0 && int2_imax_a > 0 && int2_tau_s >= 0 && int2_go_s >= 0, path,
+            "int2_gm_s and int2_imax_a must be positive, int2_tau_s and int2_go_s not negative");
     require(int2_vlo_v < 0 && int2_vhi_v > 0, path, "int2 limits must lie either side of vref");
     require(comp_noise_vrms >= 0 && noise_chopped_v_rthz >= 0 && noise_unchopped_v_rthz >= 0 &&
             noise_flicker_corner_hz >= 0, path, "noise figures must not be negative");
-    gm_chopped_s = (gm1_i[middle + 1] - gm1_i[middle - 1]) /
-                   (gm1_vid[middle + 1] - gm1_vid[middle - 1]) * (1.0 - gm1_chop_loss);
-    require(gm_chopped_s > 0, path, "gm1_i does not rise with vid");
+    require(noise_gain_s > 0, path, "noise_gain_s must be positive");
   endfunction
 
   // unit gaussian by Box-Muller on the seeded $urandom stream

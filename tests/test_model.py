@@ -166,3 +166,23 @@ def test_decoded_dc_follows_the_transistor_bench(binary, tmp_path):
     print(f"decoded {decoded:.3f} mV, settle.py {(final - 15.5) * 10:.3f} mV")
     assert decoded == pytest.approx((final - 15.5) * 10.0, abs=1e-9)
     assert abs(decoded - balance_mv(0.040)) < 1.0
+
+
+def test_int2_output_conductance_costs_in_band_gain(binary, tmp_path):
+    # with int1 free of leaks, a DC gain of int2 of 10 leaves the noiseless record much
+    # worse than none at all, and a negative conductance is refused
+    sndr = {}
+    for name, conductance in (("none", "0"), ("leaky", "92e-09")):
+        params = write_params(tmp_path / f"go_{name}.txt", int2_go_s=conductance,
+                              gm1_leak_s="0", dac_switch_slope_s="0")
+        stream = tmp_path / f"go_{name}_stream.txt"
+        run_model.run_record(binary, params, stream, RECORD_CYCLES, 0.0, 0.020, TONE_HZ,
+                             noise=False)
+        decimated = spectrum.decimate(spectrum.read_stream(stream))
+        sndr[name] = spectrum.analyse(decimated, TONE_HZ, 8)["sndr_db"]
+    print(f"noiseless SNDR without int2 conductance {sndr['none']:.1f} dB, "
+          f"with gm2/10 {sndr['leaky']:.1f} dB")
+    assert sndr["leaky"] < sndr["none"] - 3
+    bad = write_params(tmp_path / "go_negative.txt", int2_go_s="-1e-09")
+    with pytest.raises(run_model.ModelError, match="int2_go_s"):
+        run_model.run_record(binary, bad, tmp_path / "bad.txt", 100, 0.0)

@@ -208,9 +208,15 @@ Input limiting of the bridges
    and trtol 7, sample 2 stopped at 26.71 us without it and at 16.65 us with
    it, both on the falling clock edge, and ran to its end at trtol 1 (with
    or without it), at trtol 3, with the logic's clock sensed at its source
-   (clk_src, before the 200 Ohm), or with a 1 TOhm shunt on every node. The
-   deck does not set it: the sign-off's runs and the five cases beside them
-   end without it at trtol 7, and one case is left that it does not cure.
+   (clk_src, before the 200 Ohm), or with a 1 TOhm shunt on every node.
+
+   With C1 at 12 pF and int2's doubled core, the channel at ss_hot and 40 mV
+   stopped at 10.792 us, 49 ns into a cycle on the falling clock edge, and an
+   unchanged copy cut to 12 us stopped there again. Copies with
+   ``convabsstep=10``, with a 1 TOhm shunt on every node, or without KLU ran
+   to 12 us and gave the same code in every cycle. The deck now sets
+   ``convabsstep=10``, which changes no element of the circuit. One case
+   of the offset record's attempt 2 is still known that it does not cure.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every

@@ -6,14 +6,16 @@ Design
 
 ``int2`` is a five-transistor OTA with a PMOS input pair. It drives the zero
 resistor R_Z2 (820 kOhm rhigh) and the integrating capacitor C2 (1.5 pF
-cap_cmim) that sit inside the cell. The pair (2 by 2 um, wells at vdd) carries
-0.25 uA per side from two 1:1 copies of the ``ib`` diode, and a 1.43 MOhm rhigh
-between the two sources sets gm2 to 0.89 uS at tt. Because both R_Z2 and the
+cap_cmim) that sit inside the cell. The pair (4 by 2 um, wells at vdd) carries
+0.5 uA per side from two 2:1 copies of the ``ib`` diode, and a 0.72 MOhm rhigh
+between the two sources sets gm2 to 1.77 uS at tt. A 24 fF cap_cmim across that
+resistor puts a zero near 9 MHz into gm2, which cancels most of the output
+node's pole through R_Z2. Because both R_Z2 and the
 degeneration resistor are rhigh, the proportional step at int2 follows their
 ratio and moves less over corners than gm2 itself. While ``int_rst`` is high a
 transmission gate ties int2 to vref.
 
-The load is an NMOS mirror (2 by 1 um) with cascodes (4 by 2 um), all in weak
+The load is an NMOS mirror (4 by 1 um) with cascodes (8 by 2 um), all in weak
 inversion. Two parts of the cell keep every one of these devices saturated:
 
 * The cascode gate ``vcg`` comes from a self-cascode pair on 50 nA. The long
@@ -22,13 +24,20 @@ inversion. Two parts of the cell keep every one of these devices saturated:
   0.14 V at 0 and 27 C, 0.17 to 0.18 V at 85 C. The model's own Vdsat of these
   weak-inversion devices also grows with temperature (about 4 kT/q).
 * A source follower ``xmf`` drives the mirror gate from the diode-side cascode
-  drain, with a 0.2 uA mirror copy ``xms`` as its load. It holds that drain
+  drain, with a 0.4 uA mirror copy ``xms`` as its load. It holds that drain
   0.22 V (ff_hot) to 0.37 V (ss_cold) above the mirror gate, so the diode-side
   cascode keeps its own Vds although the mirror's Vgs is only 0.14 V at ff_hot.
 
-The cell draws 1.02 uA from vdd at tt, including the 0.25 uA of the ``ib``
-diode. The cascode bias and the follower add 0.27 uA to the 0.75 uA of the
-earlier cell (0.82 to 1.38 uA over corners, against 0.60 to 1.04 uA).
+The cell draws 1.64 uA from vdd at tt, including the 0.25 uA of the ``ib``
+diode (1.33 to 2.22 uA over corners).
+
+The core runs at twice the current and width of the first cut because the
+first integrator's impedance was halved (C1 12 pF, R_Z1 100 kOhm, gm1 note),
+so that the conductance across int1 costs half as much in band. Doubling gm2
+keeps the loop's proportional step, alpha and beta where they were. Every node
+of the core sits at nearly the same voltage as in the first cut, and its input
+offset in volts falls by about the square root of two, because the mirror has
+twice the area.
 
 The swing that the loop uses
 ----------------------------
@@ -53,45 +62,26 @@ channel at each corner. Schematic simulations through ``signoff sim``:
 =======================  ======  =======  ======  ======
 Figure                   tt      ss_cold  ss_hot  ff_hot
 =======================  ======  =======  ======  ======
-gm2_us                   0.892   0.691    0.809   1.272
-step_mv                  48.1    48.8     47.4    44.9
-lin_range_mv             304     174      360     344
+gm2_us                   1.770   1.375    1.607   2.518
+step_mv                  47.0    48.0     46.4    43.7
+lin_range_mv             326     220      398     326
 int2_max_v               0.68    0.72     0.70    0.625
-int2_min_v               0.145   0.13     0.19    0.18
-gout_ns                  12.3    9.1      13.0    20.1
-t_settle_ns              48      58       53      30
-i_vdd_ua                 1.016   0.817    1.056   1.382
-mirror_margin_lo_mv      24      20       36      41
-cascode_margin_lo_mv     83      109      31      23
-mirror_margin_hi_mv      29      26       43      42
-cascode_margin_hi_mv     270     343      233     48
+int2_min_v               0.155   0.14     0.20    0.19
+gout_ns                  23.7    17.5     25.0    38.6
+t_settle_ns              45      47       43      35
+i_vdd_ua                 1.642   1.329    1.719   2.221
+mirror_margin_lo_mv      38      34       52      54
+cascode_margin_lo_mv     69      94       16      9.5
+mirror_margin_hi_mv      43      41       58      55
+cascode_margin_hi_mv     237     328      191     23
 =======================  ======  =======  ======  ======
 
 The output limits are where the output current at 100 mV of input falls 10 %
 below its value at 0.45 V. ``t_settle_ns`` is the time the jump across R_Z2
-takes to reach 90 % after the input step, with the comparator input as load.
-The margins are in mV at 0.33 V (lo) and 0.57 V (hi).
-
-The same bench at crossed cases:
-
-=======================  ===============  ===============  ===========
-Figure                   ff_hot, 1.08 V   ss_cold, 1.32 V  ff_hot, 0 C
-=======================  ===============  ===============  ===========
-gm2_us                   1.259            0.697            1.097
-step_mv                  44.3             49.3             47.2
-lin_range_mv             322              242              296
-int2_max_v               0.59             0.755            0.64
-mirror_margin_lo_mv      40               20               20
-cascode_margin_lo_mv     24               108              105
-=======================  ===============  ===============  ===========
-
-ss_cold at 85 C is the ss_hot corner itself and gives the same figures.
-
-The earlier cell in the same bench gave these margins at 0.33 V (mirror,
-cascode): -10 and 9 mV at tt, 6 and 77 mV at ss_cold, -16 and -25 mV at
-ss_hot, -45 and -80 mV at ff_hot. Its gout_ns was 16.4, 10.8, 18.3 and 32.4,
-its step 48.1, 48.5, 47.5 and 44.2 mV, its gm2 0.927, 0.732, 0.848 and
-1.292 uS, and its linear range 380, 406, 442 and 360 mV.
+takes to reach 90 % after the input step of one code (33.3 mV through the
+50 kOhm halves of R_Z1), with the comparator input as load. The margins are in
+mV at 0.33 V (lo) and 0.57 V (hi). The crossed corners are in the
+crossed-corner record.
 
 Design failures
 ---------------
@@ -141,14 +131,24 @@ Slow mirror pole
   step read 43 mV instead of 50 mV because half of the signal current arrived
   70 ns late. The mirror devices are now 2 by 1 um.
 
+Slower step with the doubled core
+  The first doubled core, with no capacitor across the degeneration resistor,
+  took 76 ns at tt and 89 ns at ss_cold to reach 90 % of the step, against 47
+  and 58 ns before, and the model read 55.68 dB at ss_cold, against 57.94 dB
+  with the capacitor below (``signoff sim`` of bench ``model``). In the first cut the
+  sources' own capacitance across the 1.43 MOhm resistor gave gm2 a phase lead
+  of 13 degrees at 5 MHz, which hid most of the output node's pole. The halved
+  resistor and the doubled tails moved that lead out of reach. The 24 fF
+  ``xcdeg`` now sets the zero on purpose, and the step takes 35 to 47 ns.
+
 Open points
-  At the ends of the swing in lock the mirrors sit 20 to 43 mV and the cascodes
-  23 mV or more above the model's Vdsat. That Vdsat is near 4 kT/q here, so the
-  devices are saturated, but not by much. The linear range at ss_cold (174 mV)
-  is set by the diode-side input device, and falls with the int1 common mode.
-  The output range misses its 0.15 to 0.65 V aim: the floor is 0.19 V at
-  ss_hot and the ceiling 0.625 V at ff_hot (0.59 V at 1.08 V), with int1 at
-  vcm1 (0.33 V there). The follower loop on the diode side overshoots by 5 %
-  (ss_cold) to 11 % (ff_hot) after a step and settles within 50 ns. Most of
-  the remaining settling time comes from the distributed capacitance of the
-  rhigh R_Z2 and from the comparator's input capacitance.
+  At the ends of the swing in lock the mirrors sit 34 to 58 mV and the cascodes
+  9.5 mV or more above the model's Vdsat, the least at ff_hot with int2 at
+  0.33 V, 40 mV below the lowest level that the loop study reaches in lock.
+  That Vdsat is near 4 kT/q here, so the devices are saturated, but not by
+  much. The linear range at ss_cold (220 mV) is set by the diode-side input
+  device, and falls with the int1 common mode. The output range misses its
+  0.15 to 0.65 V aim: the floor is 0.20 V at ss_hot and the ceiling 0.625 V at
+  ff_hot, with int1 at vcm1 (0.33 V there). Most of the remaining settling time
+  comes from the distributed capacitance of the rhigh R_Z2 and from the
+  comparator's input capacitance.

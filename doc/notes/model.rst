@@ -25,8 +25,10 @@ idac       i_dac + e0 + e1 v1 from the 31 unit currents, switched at the
            falling clock edge
 int1       the floating branch R_Z1 + C1 carries (i_dac - i_gm) / 2, so
            v1 = q1 / C1 + R_Z1 i_b, integrated exactly over each half period
-int2       i2 = I_max tanh(gm2 (v1 - v1_zero) / I_max) into R_Z2 + C2, a
-           first-order pole tau, output held inside its measured limits
+int2       i2 = I_max tanh(gm2 (v1 - v1_zero) / I_max) less go2 v2 into
+           R_Z2 + C2, with v2 = q2 / C2 + R_Z2 i2 and go2 the OTA's output
+           conductance, a first-order pole tau, output held inside its
+           measured limits
 comp       q = 1 at the rising edge when v2 + noise exceeds the trip level
 =========  ================================================================
 
@@ -41,7 +43,10 @@ bench's ``.noise`` run at the corner, because ngspice's devices are silent
 in transient: the chopped part is white at the input with its in-band
 density, the unchopped part (DAC units, DAC reference) has its own white
 level and flicker corner, and the comparator adds twice the sampled kT/C
-noise of its hold capacitors at each decision.
+noise of its hold capacitors at each decision. The unchopped part enters as a
+current at int1, so it is turned back into a current through the same static
+gain of gm1 that referred it to the input in the noise run (``noise_gain_s``),
+not through the chopped gain, which is 4.9 to 5.7 % lower.
 
 Parameters
 ----------
@@ -64,42 +69,51 @@ chop        chopping loss and chopped offset, one chopper period   29 to 38
 switching   the DAC's error current and its slope against v1,      38 to 48
             every unit steered in the DWA pattern of the case's
             code into R_Z1 and C1
-int2        gm2, its offset, compression, pole and output limits,  21 to 38
-            and the comparator's trip level with the real clock
-noise       the chopped and unchopped densities from ``.noise``    15 to 24
+int2        gm2, its offset, compression, output conductance, pole  21 to 38
+            and output limits, and the comparator's trip level
+            with the real clock
+noise       the chopped and unchopped densities from ``.noise``,   15 to 24
+            and gm1's static gain that referred the unchopped part
 ==========  =====================================================  ==========
 
 The unit currents are those of the corner's DC solve without mismatch, scaled
 by the relative errors of one draw with the kit's mismatch sections, so the
 mean unit matches the transistor channel of the same corner.
 
-Parameters of the sign-off corners, from bench ``model`` in the sign-off of
-one clean-clone ``make test`` at commit 8c8b44d:
+Parameters of the sign-off corners, from bench ``model`` (``signoff sim`` at
+each corner, with C1 at 12 pF and int2's doubled core):
 
 ===========================  =========  =========  =========  =========
 Parameter                    tt         ss_cold    ss_hot     ff_hot
 ===========================  =========  =========  =========  =========
 case code                    20         20         19         19
-gm1 chopping loss (%)        4.92       5.06       5.67       4.90
+gm1 chopping loss (%)        4.92       5.15       5.67       4.90
 gm1 leak across int1 (uS)    1.84       1.53       1.45       2.13
 mean unit current (nA)       334.4      267.9      352.9      459.7
-DAC switching error (nA)     2.84       8.05       7.61       3.90
-DAC switching slope (nA/mV)  -0.087     -0.056     -0.195     -0.584
-R_Z1 (kOhm)                  200        219        222        182
-C1 (pF)                      6.00       6.60       6.60       5.40
-gm2 (uS)                     0.891      0.690      0.809      1.272
-int2 offset on v1 (mV)       -1.55      -3.50      -1.11      +0.96
-int2 current limit (nA)      1046       487        1574       1512
+DAC switching error (nA)     2.67       8.40       7.54       3.60
+DAC switching slope (nA/mV)  -0.053     -0.058     -0.143     -0.507
+R_Z1 (kOhm)                  100        110        111        91
+C1 (pF)                      12.00      13.20      13.20      10.81
+gm2 (uS)                     1.769      1.374      1.607      2.517
+int2 output conductance (nS) 24.5       18.7       26.7       36.9
+int2 offset on v1 (mV)       -1.21      -2.91      -0.61      +1.12
+int2 current limit (nA)      2175       1167       3548       2807
 R_Z2 (kOhm)                  858        1141       937        563
 C2 (pF)                      1.50       1.65       1.65       1.35
-int2 pole (ns)               28.5       33.9       30.9       22.5
-int2 output limits (mV)      -270/+258  -288/+294  -279/+224  -240/+198
-comparator trip (mV)         +0.06      -0.08      +0.21      +0.08
+int2 pole (ns)               26.9       29.8       27.7       22.4
+int2 output limits (mV)      -263/+260  -280/+295  -269/+225  -232/+200
+comparator trip (mV)         +0.06      -0.09      +0.21      +0.08
 comparator noise (mVrms)     1.77       1.61       1.85       2.04
 chopped noise (nV/rtHz)      57.9       57.6       67.2       61.2
 unchopped noise (nV/rtHz)    35.1       34.8       35.0       32.0
-its flicker corner (Hz)      1757       1690       1854       2141
+its flicker corner (Hz)      1757       1698       1863       2142
+gm1's gain for it (uS)       70.2       64.1       62.7       76.4
 ===========================  =========  =========  =========  =========
+
+Bench ``model`` prints int2's output conductance as ``int2_go_ns``, and the
+project's row ``int2_go`` holds it to at most 50 nS at every corner. In the
+model at ss_hot, twice the figure (53 nS) costs 0.4 dB of SNDR and three
+times 1.0 dB (records with seeds 1 to 3).
 
 Records
 -------
@@ -177,7 +191,19 @@ Leaks across int1 at ss_hot
    the DAC's slope is charge moved at the steering edges, through the switch
    that turns on while both conduct (DAC note). The switches are now 0.22 um
    wide, which cut the slope to -0.20 nA/mV at ss_hot and -0.58 nA/mV at
-   ff_hot, and the model reads 55.03 dB at ss_hot (``signoff sim`` of bench
-   ``model``). That meets the row by 0.03 dB. gm1's leak is the remaining
-   term; removing it gave 2.9 dB in the table above, so a lower M3 output
-   conductance is where more margin has to come from.
+   ff_hot, and the model read 55.03 dB at ss_hot (``signoff sim`` of bench
+   ``model``), 0.03 dB over the row.
+
+int2's output conductance and the DAC-side noise gain
+   The model gave int2 no output conductance, so its DC gain was unbounded,
+   while the cell has 10 to 19 nS against gm2 of 0.7 to 1.3 uS. It also turned
+   the unchopped noise back into a current through gm1's chopped gain, 5.7 %
+   below the static gain that referred it to the input at ss_hot. With both
+   in the model, ss_hot read 54.87 dB with the sign-off's seed and 54.86 to
+   55.11 dB over seeds 1 to 3. The characterisation now measures int2's
+   output conductance and the noise run's own gain. In the cells, C1 went from
+   6 to 12 pF and R_Z1 from 200 to 100 kOhm, with int2's core doubled to keep
+   the loop (gm1 and int2 notes), so gm1's leak costs half as much in band. The
+   model then reads 58.64, 57.94, 56.21 and 58.78 dB at tt, ss_cold, ss_hot and
+   ff_hot, and 56.19 to 56.45 dB at ss_hot over seeds 1 to 9 (``signoff sim``
+   of bench ``model``, and records of the same parameter file).

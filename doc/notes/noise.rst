@@ -52,10 +52,13 @@ int2 and the comparator
 
 With int1 shorted, int2 and the comparator add nothing to the output current, so the bench
 refers them separately. A copy of int2 on its own sits in the deck, its input at the int1
-level and its output held at vref, with an ideal PTAT reference of 0.25 uA at 27 C. Its
+level and its output held at vref, with an ideal PTAT reference of 0.25 uA at 27 C. A
+1 TOhm shunt on every node (``rshunt``) lets that held copy find its operating point at
+ss_cold, where gmin and source stepping fail without it; at tt it moves no printed figure
+beyond the fifth digit. Its
 input-referred noise is divided by the gain from the channel input to int1, which is the
 transfer to the short times the impedance of R_Z1 in series with C1. The deck reads R_Z1 and
-C1 from the simulated devices. At tt this gain is 3100 at 300 Hz and 98 at 10 kHz.
+C1 from the simulated devices. At tt this gain is 1550 at 300 Hz and 49 at 10 kHz.
 
 The comparator's noise per decision cannot come from ``.noise``. The deck takes 2 mVrms per
 decision, about twice the sampled kT/C noise of the two 10 fF hold capacitors (0.91 mVrms),
@@ -73,18 +76,21 @@ Schematic simulations through ``signoff sim signoff/copdds.toml noise``, figures
 =========  ========  ========  ================  ==================  =============  =============  ===========
 Corner     v_int1p   v_int2    vn_chopped_uvrms  vn_unchopped_uvrms  vn_int2_uvrms  vn_comp_uvrms  vn_ap_uvrms
 =========  ========  ========  ================  ==================  =============  =============  ===========
-tt         0.322     0.416     5.70              4.33                0.83           0.04           7.21
-ss_cold    0.325     0.423     5.67              4.27                1.24           0.07           7.21
-ss_hot     0.363     0.471     6.61              5.00                1.22           0.06           8.38
-ff_hot     0.325     0.418     6.03              4.71                0.53           0.02           7.67
+tt         0.322     0.417     5.70              4.33                1.15           0.04           7.25
+ss_cold    0.326     0.424     5.67              4.28                1.72           0.07           7.31
+ss_hot     0.363     0.472     6.61              5.00                1.70           0.06           8.46
+ff_hot     0.325     0.417     6.03              4.72                0.73           0.02           7.69
 =========  ========  ========  ================  ==================  =============  =============  ===========
 
 The limit is 9 uVrms at every corner. ss_hot leaves 0.62 uVrms. The transfer from the
 differential input to the short is 35.1 uA/V at tt, half of 2/R1. The reset switch that is
 left out would add 6.9 uVrms at tt. One run takes 22 to 27 seconds.
 
-The figures are with the gm1 cell that has non-overlapping chopper phases and its cascode
-replica on vcm1. With the gm1 before it, the same bench gave 7.12, 7.11, 8.28 and 7.55 uVrms,
+The figures are with C1 at 12 pF, R_Z1 at 100 kOhm and int2's doubled core. The gain to
+int1 is half of what it was, and int2's own noise falls by about the square root of two, so
+int2's part grew by about that root: with C1 at 6 pF and the first-cut int2 it was 0.83,
+1.24, 1.22 and 0.53 uVrms, and the total 7.21, 7.21, 8.38 and 7.67 uVrms. With the gm1
+before the non-overlapping chopper phases and the cascode replica on vcm1, the same bench gave 7.12, 7.11, 8.28 and 7.55 uVrms,
 and with the earlier classes as well (the common-mode amplifier and the bias legs counted as
 chopped, no int2 or comparator) 7.03, 6.97, 8.18 and 7.51 uVrms. On that gm1 the new classes
 changed the chopped part by less than 0.02 uVrms and raised the unchopped part by 0.03 to
@@ -112,8 +118,8 @@ outside: DAC and the rest, by difference       3.1       3.7
 =============================================  ========  ========
 
 int2's own noise comes mostly from its mirror devices, whose current noise is referred
-through the low gm2 of the degenerated pair: 7.3 uV/sqrt(Hz) at 300 Hz and 1.5 uV/sqrt(Hz)
-at 10 kHz at int2's input at ss_hot. The gain to int1 divides it by 3100 and 98.
+through the low gm2 of the degenerated pair. The gain to int1 divides it by 1550 at 300 Hz
+and 49 at 10 kHz at tt.
 
 The poly resistors make noise in ``.noise``: R1 (rppd, 28.1 kOhm) gives 2.13 uVrms at the
 input over 9.7 kHz at tt, which is its thermal noise.

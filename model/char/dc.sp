@@ -158,7 +158,7 @@ end
 
 * integrator elements as simulated
 let rz1_ohm = @n.xgm1.xrzp.nr1[r_dc] + @n.xgm1.xrzn.nr1[r_dc]
-let c1_f = @c.xgm1.xc1.c1[capacitance]
+let c1_f = @c.xgm1.xc1a.c1[capacitance] + @c.xgm1.xc1b.c1[capacitance]
 let rz2_ohm = @n.xint2.xrz.nr1[r_dc]
 let c2_f = @c.xint2.xcint.c1[capacitance]
 print rz1_ohm c1_f rz2_ohm c2_f

@@ -14,8 +14,8 @@ ecm hcm 0 vcm1 0 1
 vin1 d1 0 0
 ep int1ps hcm d1 0 0.5
 en int1ns hcm d1 0 -0.5
-rp int1ps int1p 100k
-rn int1ns int1n 100k
+rp int1ps int1p 50k
+rn int1ns int1n 50k
 
 * logic: reset, comparator enable and the 10.24 MHz clock, all set from the control section
 vrst int_rst 0 0
@@ -88,6 +88,14 @@ set lo = "$&lo"
 set hi = "$&hi"
 let int2_vref_v = vr
 print int2_vref_v
+
+* output conductance at the zero of the transfer, output held 20 mV either side of vref
+alter vin1 dc = $v0
+dc vout -0.02 0.0201 0.02
+let i2 = i(vout)
+let int2_go_s = (i2[0] - i2[2])/0.04
+print int2_go_s
+
 alter rhold = 1e12
 alter rlevel = 1
 alter vin1 dc = 0.1

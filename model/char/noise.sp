@@ -62,7 +62,7 @@ set gm1_outside = ( xmref.nsg13_lv_pmos xrref.nr1 xrsm.nr1 xmcassrc.nsg13_lv_pmo
 set gm1_left_out = ( xmrst.nsg13_lv_nmos )
 * not summed by name: C1 and the common-mode feed-forward capacitors, whose 55 mOhm
 * series resistors fall in the rest
-set gm1_capacitor = ( xc1 xccma xccmb )
+set gm1_capacitor = ( xc1a xc1b xccma xccmb )
 
 * operating point
 op
@@ -92,7 +92,12 @@ foreach plotname noise1 noise3
 end
 
 * outside the choppers: 300 Hz to 10 kHz, and its density at each point
+* The gain that refers this part to the input is printed too, so that the model turns it
+* back into a current with the same gain. The short carries half the difference of gm1's
+* two output currents, which is the model's convention, so the gain is doubled.
 setplot noise1
+let noise_gain_s = 2*mean(sqrt(gain2))*1e-6
+print noise_gain_s
 let outside_v2 = integ(outside_in)
 let vn_unchopped_uvrms = sqrt(outside_v2[length(outside_v2) - 1])*1e6
 print vn_unchopped_uvrms
