@@ -19,9 +19,10 @@ vpd pd_src 0 pwl(0 0 0.2u {vdd} 1u {vdd} 1.001u 0)
 * section); the channel note lists them. KLU ended the two stops that remained
 * at 1e-4: 0 mV at ss_cold with mismatch sample 2 at 36.18 us, and a probed copy
 * at tt at 12.2 us (channel note). convabsstep lifts XSPICE's limit on how far a
-* bridge input may move between Newton iterations, which failed at a clock edge at
-* ss_hot with the 12 pF C1 (channel note).
-.options method=gear reltol=1e-4 convabsstep=10
+* bridge input may move between Newton iterations, and a 1 TOhm shunt on every node
+* gives each node a DC path. Each ended one stop at a clock edge with the 12 pF C1,
+* at ss_hot and at ss_cold, and together they ended both (channel note).
+.options method=gear reltol=1e-4 convabsstep=10 rshunt=1e12
 
 .control
 set num_threads=1

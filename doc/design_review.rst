@@ -468,9 +468,10 @@ running the landed channel at cases the project had not run.
 Found while building the model
 ------------------------------
 
-This fault was found by the project's own runs of the model, not by a
-reviewer. Its fix changes a size in the DAC's steering and no line of the
-plan.
+These faults were found by the project's own runs of the model, not by a
+reviewer. The fix of S1 changes a size in the DAC's steering and no line of
+the plan. The fix of S2 changes the plan's C1, R_Z1 and gm2, and was reviewed
+as below.
 
 .. list-table::
    :header-rows: 1
@@ -497,10 +498,9 @@ plan.
    * - S2
      - serious
      - With int2's output conductance and the static noise gain in the model,
-       ss_hot read 54.87 dB: the leak across int1 sets in band.
-     - C1 12 pF, R_Z1 100 kOhm, int2's core doubled; int2's conductance is
-       characterised and has its own row.
-     - Rows ``sndr`` and ``int2_go`` (bench ``model``).
+       ss_hot read 54.87 dB, because the leak across int1 acts in band.
+     - C1 12 pF, R_Z1 100 kOhm, int2 doubled.
+     - Rows ``sndr`` and ``int2_go``.
 
 Review of the loop filter scaling
 ---------------------------------

@@ -214,9 +214,16 @@ Input limiting of the bridges
    stopped at 10.792 us, 49 ns into a cycle on the falling clock edge, and an
    unchanged copy cut to 12 us stopped there again. Copies with
    ``convabsstep=10``, with a 1 TOhm shunt on every node, or without KLU ran
-   to 12 us and gave the same code in every cycle. The deck now sets
-   ``convabsstep=10``, which changes no element of the circuit. One case
-   of the offset record's attempt 2 is still known that it does not cure.
+   to 12 us and gave the same code in every cycle. With ``convabsstep=10``
+   set, the clean-clone ``make test`` of commit 8ca55c0 stopped in the
+   channel at ss_cold and 40 mV at 9.084 us, 2 ns after a rising clock edge,
+   and its other seven long runs reached their end. Copies of both stopped
+   runs, cut short after the stop, ran on with either remedy added to the
+   other, without KLU, with ``abstol=1e-11``, or with trtol 3; each unchanged
+   copy stopped again at the same time. The deck now sets both
+   ``convabsstep=10`` and ``rshunt=1e12``. The shunt conducts 1 pA per volt,
+   against 25 nS at int2's output and nanoamperes everywhere else. Like every
+   remedy before, this one moves the stops rather than naming their cause.
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
