@@ -2,11 +2,18 @@ CPU time of the sign-off
 ========================
 
 The figures below come from one whole ``make test`` on a clean clone with
-8 cores, an empty HOME and CI=true, at commit 1ae5794: 47.4 minutes of wall
-time and 237.5 CPU-minutes (user and system time of ``.ci/run`` and
+8 cores, an empty HOME and CI=true, at commit 265904e: 28.8 minutes of wall
+time and 171.8 CPU-minutes (user and system time of ``.ci/run`` and
 everything it started, from ``time``), exit 0. Nothing else ran on the
-machine. The sign-off before the last change of the deck, at commit
-04e7b68, took 67 minutes and about 400 CPU-minutes.
+machine for most of it; two ``signoff sim`` channel runs at the lowest
+priority shared it. Its offset run with mismatch sample 2 stopped with
+"Timestep too small" at 21.1 of its 28 us, so the figure lacks about 6 us of
+one long run. The run of commit 8ca55c0, whose deck did not have the 1 TOhm
+shunt, took 25.0 minutes and 141.0 CPU-minutes, and its ss_cold channel run
+stopped at 9.1 us. The sign-off of commit 1ae5794, with the first-cut loop
+filter and neither deck option, took 47.4 minutes and 237.5 CPU-minutes; how
+much of the difference is the deck options and how much the machine's speed
+on the day was not measured.
 
 The command benches (``channel``, ``model``, ``logic``) print
 ``cpu_bench_s``, the user CPU of the bench and every process it started, and
@@ -17,47 +24,42 @@ overstates their CPU when more runs than cores share the machine.
 ===========  ======  =======  ======  ======  ==========================================
 Bench        tt      ss_cold  ss_hot  ff_hot  Note
 ===========  ======  =======  ======  ======  ==========================================
-channel      1821    1696     1618    1800    CPU of the bench: 37.5 us on transistors
-                                              (1539 to 1771 s of analysis), with the
+channel      1380    1277     1212    1332    CPU of the bench: 37.5 us on transistors
+                                              (1186 to 1314 s of analysis), with the
                                               block runs and the model beside it
-wake                 597              716     20 us, +100 and -100 mV
-offset       1174,                            28 us, 0 mV, mismatch samples 1 and 2
-             1228
-model        236     277      203     178     CPU: characterisation, the Verilator build
+wake                 534              610     20 us, +100 and -100 mV
+offset       960,                             28 us, 0 mV, mismatch samples 1 and 2;
+             597                              sample 2 stopped at 21.1 us
+model        139     141      124     125     CPU: characterisation, the Verilator build
                                               and ten records
-powerdown    176     185      190     213     6 us
-noise        43      86       76      30      two .noise sweeps
-gm1_loops    84      120      53      48      real bias and DAC, six loop breaks
-bias_start   8.2     7.2      7.3     6.9
-logic        35                               once: Verilator build and run, Icarus
-flow         493                              once: the OpenROAD flow on one thread
+powerdown    125     126      143     135     6 us
+noise        23      26       22      18      two .noise sweeps
+gm1_loops    72      54       59      46      real bias and DAC, six loop breaks
+bias_start   3.4     5.7      3.2     3.3
+logic        34                               once: Verilator build and run, Icarus
+flow         393                              once: the OpenROAD flow on one thread
 ===========  ======  =======  ======  ======  ==========================================
 
 The planted faults rerun their rows: the model fault runs the ``model``
 bench at four corners, the logic fault the ``logic`` bench and the bias
-fault the short ``bias_start`` bench; the faults check took 392 s of wall
+fault the short ``bias_start`` bench; the faults check took 250 s of wall
 time. The unit tests ran first, and the DAC array's sign-off (DRC, LVS,
 extraction and ten ``dac_units`` DC solves) took about half a minute.
 
-In all the sign-off took 238 CPU-minutes: about 116 for the four channel
-runs, 22 for the two wake runs, 40 for the two offset runs, 15 for the
-model, 8 for the flow, about 16 for the faults (four model runs and two
-short ones, whose CPU the sign-off does not print; estimated from the model
-bench's), and the rest for the short benches, the logic bench and the tests.
-That is still over the budget of 210 CPU-minutes, and the 47 minutes of wall
-time are over both the 40 minutes allowed and the 30 minutes that CI aims
-at (``ci_runtime`` on the pending list).
+In all the sign-off took 172 CPU-minutes: about 87 for the four channel
+runs, 19 for the two wake runs, 26 for the two offset runs (one cut short),
+9 for the model, 7 for the flow, and the rest for the faults, the short
+benches, the logic bench and the tests. That is within the budget of 210
+CPU-minutes and the 40 minutes allowed, and the 28.8 minutes of wall time
+are within the 30 minutes that CI aims at, but a sign-off in which every
+long run reaches its end has not been timed with these decks, so
+``ci_runtime`` stays on the pending list.
 
 The wall time follows the longest chain of runs. The sign-off starts runs in
 the order of its rows, eight at a time, and the project's own rows (wake,
-offset) come after the locked ones. The four channel runs took the first
-four slots from 2 minutes in to 28 to 32 minutes; the other four slots took
-the short benches, the model and the flow, then the wake runs and the first
-offset run 12 minutes in, and the second offset run only when a slot freed,
-20 minutes in. It ended 40 minutes in, and the faults came after it. The
-slots other than the channel's carry about 105 CPU-minutes, so with the
-present benches they cannot end much before 27 minutes even in the best
-order, and the faults add six.
+offset) come after the locked ones. The four channel runs ended 21 to 24
+minutes in, the model runs 7 minutes in, the flow at 15, the wake runs at 17
+and 18 and both offset runs at 24 minutes; the faults then took four.
 
 Attempt 3: the usual trtol
 --------------------------

@@ -35,12 +35,8 @@ channel, whose parameters come from block runs of the same cells at the same
 corner. The logic figures come from Verilator and Icarus runs of the
 SystemVerilog, and from the OpenROAD flow. Unless a table says otherwise, the
 figures are from one whole ``make test`` on a clean clone (``signoff run`` of
-both configurations) at commit 1ae5794. Its cells are those of commit
-8c8b44d. Since commit 0fde514 the channel deck runs at ngspice's usual
-truncation-error tolerance (trtol 7) in place of the 1 that ngspice sets for
-decks with XSPICE devices; the channel note lists the figures that moved
-against the sign-off of commit 04e7b68, none by more than a quarter of its
-row's margin.
+both configurations) at commit 265904e, with C1 at 12 pF, R_Z1 at 100 kOhm
+and int2's doubled core.
 
 =========  =======  =========  =====================
 Corner     Supply   Temp       Process, R, C
@@ -112,7 +108,7 @@ Power-down and wake-up
    bias starts, then releases int_rst and enables the comparator, and the
    code tracks the input at one step a cycle. The DAC's gate-line bypass
    (dac_fast) falls 112 cycles after pd (about 11 us). A 40 mV input settles
-   8.7 us after pd falls at tt and within 9.4 us at every corner.
+   8.5 us after pd falls at tt and within 9.4 us at every corner.
 
 Offset capture
    The logic takes 16-cycle means of the code. Once the first mean and four
@@ -148,51 +144,58 @@ Results
      - Specification
    * - SNDR, 20 mVpp 1 kHz on 40 mV (dB)
      - model
-     - 57.98
-     - 56.27
-     - 55.03
-     - 58.41
+     - 58.64
+     - 57.94
+     - 56.21
+     - 58.78
      - at least 55
    * - Dynamic range (dB)
      - model
-     - 74.56
-     - 74.88
-     - 74.01
-     - 74.72
+     - 74.51
+     - 74.75
+     - 73.86
+     - 74.59
      - at least 68 (stretch)
    * - THD, 80 mVpp 1 kHz on 40 mV (%)
      - model
-     - 0.031
-     - 0.029
-     - 0.021
-     - 0.010
+     - 0.030
+     - 0.030
+     - 0.019
+     - 0.009
      - at most 1 (stretch)
+   * - int2's output conductance (nS)
+     - model's block run
+     - 24.5
+     - 18.7
+     - 26.7
+     - 36.9
+     - at most 50 (project)
    * - Decoded 40 mV, model less transistors (mV)
      - model, schematic
      - 0.235
      - 0.312
-     - 0.156
-     - 0.235
+     - 0.078
+     - 0.000
      - at most 1
    * - Wake settling after pd release, 40 mV (us)
      - schematic
-     - 8.67
-     - 9.25
-     - 8.67
+     - 8.47
+     - 9.35
+     - 8.57
      - 7.30
      - at most 20
    * - Analog supply power in conversion (uW)
      - schematic
-     - 45.9
-     - 32.9
-     - 43.3
-     - 69.7
+     - 46.7
+     - 33.5
+     - 44.0
+     - 70.8
      - at most 48 at tt
    * - Input noise, 300 Hz to 10 kHz (uVrms, estimate from .noise)
      - schematic
-     - 7.2
-     - 7.2
-     - 8.4
+     - 7.3
+     - 7.3
+     - 8.5
      - 7.7
      - at most 9
    * - Power-down current, vdd (uA), mean from 3 to 6 us after the
@@ -200,7 +203,7 @@ Results
        current is higher at ff_hot
      - schematic
      - 0.013
-     - 0.005
+     - 0.006
      - 0.035
      - 0.24
      - at most 1
@@ -255,15 +258,15 @@ at its corner from power-down with the same timing.
 ========================================  ======  =======  ======  ======
 Figure                                    tt      ss_cold  ss_hot  ff_hot
 ========================================  ======  =======  ======  ======
-Decoded input (mV)                        39.61   45.00    33.20   31.41
-Mean code over the last 256 cycles        19.461  20.000   18.820  18.641
-Settling after pd release (us)            8.67    9.25     8.67    7.30
-Analog supply power (uW)                  45.9    32.9     43.3    69.7
-Steering and chopper drivers, vdd_d (uW)  2.61    1.88     2.10    4.46
-int1 common mode less vcm1 (mV)           -1.1    -3.3     -2.2    2.5
-Regulated common-mode current (uA)        0.88    0.67     0.88    1.22
-Model's decoded input (mV)                39.84   45.31    33.36   31.64
-Model less transistors (mV)               0.235   0.312    0.156   0.235
+Decoded input (mV)                        39.61   44.92    33.28   31.56
+Mean code over the last 256 cycles        19.461  19.992   18.828  18.656
+Settling after pd release (us)            8.47    9.35     8.57    7.30
+Analog supply power (uW)                  46.7    33.5     44.0    70.8
+Steering and chopper drivers, vdd_d (uW)  2.61    1.88     2.10    4.47
+int1 common mode less vcm1 (mV)           -1.2    -3.3     -2.4    2.1
+Regulated common-mode current (uA)        0.88    0.67     0.89    1.22
+Model's decoded input (mV)                39.84   45.23    33.36   31.56
+Model less transistors (mV)               0.235   0.312    0.078   0.000
 ========================================  ======  =======  ======  ======
 
 Settling is the time from pd release until the code, averaged over one chopper
@@ -286,12 +289,12 @@ to 120.9 mV for +100 mV at 0 C, and -92.2 to -75.4 mV for -100 mV at 85 C.
 ========================  ========  =============  ============  ==============
 Run                       Corner    Settling (us)  Decoded (mV)  Band (mV)
 ========================  ========  =============  ============  ==============
-+100 mV                   ss_cold   11.31          111.25        98.9 to 120.9
--100 mV                   ff_hot    9.35           -77.81        -92.2 to -75.4
++100 mV                   ss_cold   11.70          110.31        98.9 to 120.9
+-100 mV                   ff_hot    9.45           -77.50        -92.2 to -75.4
 ========================  ========  =============  ============  ==============
 
 Each run lasts 20 us, and its final code is the mean of the last 64 cycles
-(resolution 0.16 mV). At -100 mV and ff_hot the decoded input is 2.4 mV
+(resolution 0.16 mV). At -100 mV and ff_hot the decoded input is 2.1 mV
 inside the band: the PTAT step (11.9 mV at 85 C) and the larger chopping
 loss at ff_hot both shrink it.
 
@@ -301,18 +304,20 @@ Offset
 Row ``offset`` runs the channel at 0 mV with the kit's fixed-seed mismatch,
 two samples at tt, for 28 us; the final code is the mean of the 160 cycles
 after dac_fast falls (``doc/offset.rst``). The row is not met. Sample 1
-decodes +0.125 mV and sample 2 -0.625 mV. Two samples do not bound the
-spread. Two further draws at tt decoded -0.875 and -1.125 mV, and at
-ss_cold samples 1 and 2 decoded -0.250 and -1.000 mV (``signoff sim`` at
-commit 0fde514); with the deck at trtol 1, ``make offset`` gave -0.125 and
--0.75 mV at ss_hot and +0.25 and -0.25 mV at ff_hot (offset record). Most
-draws read below zero.
+decodes -0.125 mV. The run of sample 2 stopped with "Timestep too small" at
+21.1 of its 28 us and gave no figure; with the deck's ``convabsstep`` alone
+(clean-clone ``make test`` of commit 8ca55c0) it decoded +0.625 mV. The
+kit's mismatch draws follow the netlist, so these samples are not the draws
+of the earlier cells, whose two samples read +0.125 and -0.625 mV and whose
+further draws gave -1.125 to +0.25 mV (offset record). Two samples do not
+bound the spread.
 
 The offset record traces it: the loop holds int2's input offset on int1,
 and gm1's output conductance (1.84 uS against gm1's 70 uS at tt) and the
 DAC's switching turn that voltage into an input offset, about 0.03 to 0.04
-mV per mV on int1. int2's offset alone has a sigma of 34 mV at tt over 40 samples
-(bench ``int2_offset``), most of it from its NMOS mirror in weak inversion.
+mV per mV on int1. int2's offset alone has a sigma of 19.4 mV at tt over
+40 samples (bench ``int2_offset``, 33.9 mV with the first-cut int2), most of
+it from its NMOS mirror in weak inversion.
 Two fixes were tried and not kept: a cascode on gm1's M3 (attempt 1), which
 does not fit under int1's common mode, and int2's mirror at four times its
 area (attempt 2), which halved int2's offset; its sample 2 stopped with
@@ -334,26 +339,30 @@ referred to the input through the CIC's response. Full scale is 120 mVpp on
 ==============================================  ======  =======  ======  ======
 Figure (model)                                  tt      ss_cold  ss_hot  ff_hot
 ==============================================  ======  =======  ======  ======
-SNDR, 20 mVpp 1 kHz on 40 mV (dB)               57.98   56.27    55.03   58.41
-Dynamic range (dB)                              74.56   74.88    74.01   74.72
-THD, 80 mVpp 1 kHz on 40 mV (%)                 0.031   0.029    0.021   0.010
-SNDR at -80 dBFS (dB)                           -5.4    -5.2     -6.1    -5.4
-SNDR at -60 dBFS (dB)                           14.6    14.9     14.0    14.7
-SNDR at -40 dBFS (dB)                           34.7    33.9     34.2    34.9
-SNDR at -20 dBFS (dB)                           53.2    52.4     51.9    54.5
-SNDR at -6 dBFS (dB)                            67.5    67.1     67.0    68.4
-SNDR at full scale (dB)                         64.7    64.5     68.1    71.0
-Offset before capture, 0 mV input (mV)          +5      -5       +5      +5
-Offset after capture, 0 mV input (mV)           -5.08   +4.76    -5.12   -5.01
+SNDR, 20 mVpp 1 kHz on 40 mV (dB)               58.64   57.94    56.21   58.78
+Dynamic range (dB)                              74.51   74.75    73.86   74.59
+THD, 80 mVpp 1 kHz on 40 mV (%)                 0.030   0.030    0.019   0.009
+SNDR at -80 dBFS (dB)                           -5.6    -5.3     -6.2    -5.5
+SNDR at -60 dBFS (dB)                           14.5    14.8     13.9    14.6
+SNDR at -40 dBFS (dB)                           34.7    34.6     34.1    34.8
+SNDR at -20 dBFS (dB)                           54.2    53.5     52.9    54.6
+SNDR at -6 dBFS (dB)                            67.6    67.6     67.1    68.5
+SNDR at full scale (dB)                         64.7    64.5     68.2    71.1
+Offset before capture, 0 mV input (mV)          +5      +5       +5      +5
+Offset after capture, 0 mV input (mV)           -5.06   -5.23    -5.11   -5.00
 Offset before capture, 40 mV input (mV)         35      45       35      35
-Offset after capture, 40 mV input (mV)          +4.88   +0.28    -1.61   -3.38
+Offset after capture, 40 mV input (mV)          +4.89   +0.24    -1.60   -3.38
+int2's output conductance (nS)                  24.5    18.7     26.7    36.9
 ==============================================  ======  =======  ======  ======
 
 The dynamic range is the SNDR at -60 dBFS plus 60 dB, the level at which the
 low-level SNDR would reach 0 dB. The SNDR at ss_hot meets the specification's
-55 dB by 0.03 dB; the model note gives what limits it (gm1's output
-conductance across int1) and what was changed to reach it (the DAC's
-steering switches).
+55 dB by 1.2 dB, and by 1.19 to 1.45 dB over noise seeds 1 to 9 (records
+of the same parameters outside the sign-off). The model note gives what
+limits it, gm1's output conductance across int1, and what was changed: the
+DAC's steering switches, and C1 at 12 pF with R_Z1 at 100 kOhm and gm2
+doubled. The model carries int2's output conductance, which the project's
+row ``int2_go`` holds to at most 50 nS.
 
 Before capture, the offset is the captured code decoded, (offset_code -
 15.5) x 10.0 mV, so it moves in whole steps. After capture, OUT-ACC is reset
@@ -370,25 +379,27 @@ The model's parameters at each corner, each from the deck and analysis that
 Parameter                    tt         ss_cold    ss_hot     ff_hot
 ===========================  =========  =========  =========  =========
 case code                    20         20         19         19
-gm1 chopping loss (%)        4.92       5.06       5.67       4.90
+gm1 chopping loss (%)        4.92       5.15       5.67       4.90
 gm1 leak across int1 (uS)    1.84       1.53       1.45       2.13
 mean unit current (nA)       334.4      267.9      352.9      459.7
-DAC switching error (nA)     2.84       8.05       7.61       3.90
-DAC switching slope (nA/mV)  -0.087     -0.056     -0.195     -0.584
-R_Z1 (kOhm)                  200        219        222        182
-C1 (pF)                      6.00       6.60       6.60       5.40
-gm2 (uS)                     0.891      0.690      0.809      1.272
-int2 offset on v1 (mV)       -1.55      -3.50      -1.11      +0.96
-int2 current limit (nA)      1046       487        1574       1512
+DAC switching error (nA)     2.67       8.40       7.54       3.60
+DAC switching slope (nA/mV)  -0.053     -0.058     -0.143     -0.507
+R_Z1 (kOhm)                  100        110        111        91
+C1 (pF)                      12.00      13.20      13.20      10.81
+gm2 (uS)                     1.769      1.374      1.607      2.517
+int2 conductance (nS)        24.5       18.7       26.7       36.9
+int2 offset on v1 (mV)       -1.21      -2.91      -0.61      +1.12
+int2 current limit (nA)      2175       1167       3548       2807
 R_Z2 (kOhm)                  858        1141       937        563
 C2 (pF)                      1.50       1.65       1.65       1.35
-int2 pole (ns)               28.5       33.9       30.9       22.5
-int2 output limits (mV)      -270/+258  -288/+294  -279/+224  -240/+198
-comparator trip (mV)         +0.06      -0.08      +0.21      +0.08
+int2 pole (ns)               26.9       29.8       27.7       22.4
+int2 output limits (mV)      -263/+260  -280/+295  -269/+225  -232/+200
+comparator trip (mV)         +0.06      -0.09      +0.21      +0.08
 comparator noise (mVrms)     1.77       1.61       1.85       2.04
 chopped noise (nV/rtHz)      57.9       57.6       67.2       61.2
 unchopped noise (nV/rtHz)    35.1       34.8       35.0       32.0
-its flicker corner (Hz)      1757       1690       1854       2141
+its flicker corner (Hz)      1757       1698       1863       2142
+gm1's gain for it (uS)       70.2       64.1       62.7       76.4
 ===========================  =========  =========  =========  =========
 
 The decoded input of the model agrees with the transistor channel within the
@@ -406,12 +417,12 @@ both integrators with an assumed 2 mVrms a decision.
 ========================================  =====  =======  ======  ======
 Figure                                    tt     ss_cold  ss_hot  ff_hot
 ========================================  =====  =======  ======  ======
-Input noise, total (uVrms)                7.21   7.21     8.38    7.67
+Input noise, total (uVrms)                7.25   7.31     8.46    7.69
 Between the choppers (uVrms)              5.70   5.67     6.61    6.03
-Outside the choppers (uVrms)              4.33   4.27     5.00    4.71
-int2 (uVrms)                              0.83   1.24     1.22    0.53
+Outside the choppers (uVrms)              4.33   4.28     5.00    4.72
+int2 (uVrms)                              1.15   1.72     1.70    0.73
 Comparator (uVrms)                        0.04   0.07     0.06    0.02
-Power-down current, vdd (uA)              0.013  0.005    0.035   0.242
+Power-down current, vdd (uA)              0.013  0.006    0.035   0.244
 Power-down current, vdd_d (uA)            0.003  0.000    0.002   0.114
 ========================================  =====  =======  ======  ======
 
@@ -430,15 +441,15 @@ bias: start-up after supply ramp (us)     0      0        0       0
 bias: vcm1 (V)                            0.324  0.327    0.368   0.330
 bias: vref (V)                            0.417  0.420    0.473   0.425
 bias: supply current (uA)                 7.30   5.86     7.68    10.03
-gm1: follower loop phase margin (deg)     72.1   69.9     74.2    75.4
-gm1: common-mode loop phase margin (deg)  98.1   98.2     99.6    94.3
+gm1: follower loop phase margin (deg)     72.3   70.0     74.4    75.8
+gm1: common-mode loop phase margin (deg)  98.2   98.3     98.8    96.9
 gm1: common-mode range, source/sink (uA)  0.62    0.51    0.52    0.69
                                           /0.54   /0.42   /0.45   /0.71
-gm1: M2 drain less int1 (mV)              1.9    3.5      1.1     -0.8
+gm1: M2 drain less int1 (mV)              1.9    3.4      1.0     -0.8
 gm1: chopped transconductance (uS)        66.8   61.6     59.0    71.0
 gm1: chopping loss (%)                    4.92   4.18     5.99    6.66
-int2: gm2 (uS)                            0.892  0.691    0.809   1.272
-int2: proportional step per code (mV)     48.1   48.8     47.4    44.9
+int2: gm2 (uS)                            1.770  1.375    1.607   2.518
+int2: proportional step per code (mV)     47.0   48.0     46.4    43.7
 comp: decision time at 1 mV (ns)          0.98   2.00     1.78    0.64
 ========================================  =====  =======  ======  ======
 
@@ -469,8 +480,8 @@ Unit current, ss_cold                     268 nA
 Unit-to-master ratio                      0.9967 to 1.0013 over corners and samples
 Cascode Vds less Vdsat, the smaller of    112 (tt), 81 (ss_cold), 73 (ss_hot),
 master and unit                           71 mV (ff_hot)
-DAC error current against v1 in the       -0.09 (tt), -0.06 (ss_cold), -0.20 (ss_hot),
-switching pattern (model run)             -0.58 nA/mV (ff_hot)
+DAC error current against v1 in the       -0.05 (tt), -0.06 (ss_cold), -0.14 (ss_hot),
+switching pattern (model run)             -0.51 nA/mV (ff_hot)
 Pulse lengthening by a unit's two edges   101.9 ps (ss_hot); with the 1 um switches
 (``dac_edges``)                           6.0 (tt), 141.6 (ss_cold), 105.5 (ss_hot),
                                           39.7 ps (ff_hot)
@@ -497,7 +508,7 @@ corners and a 5 % derate (flow note, ``doc/notes/flow.rst``). The logic note (``
 every check.
 
 ========================================  ==============================
-Figure (sign-off of commit 1ae5794)       Value
+Figure (sign-off of commit 265904e)       Value
 ========================================  ==============================
 Failed checks of the logic bench          0 of 27
 Output bits unknown after reset           0
@@ -513,18 +524,19 @@ Cells, area                               1298 (without fill), 17834 um2
 CPU time
 --------
 
-The sign-off of commit 1ae5794 took 238 CPU-minutes and 47 minutes on 8
+The sign-off of commit 265904e took 172 CPU-minutes and 29 minutes on 8
 cores, against the 210 CPU-minutes and 40 minutes that the project allows
-itself (about 400 and 67 before the channel deck took ngspice's usual
-trtol). The CPU time record gives the time bench by bench. ``make`` alone
-(the model at tt) takes 4 to 5 CPU-minutes.
+itself, but its offset run with sample 2 stopped at 21.1 of its 28 us. The
+CPU time record gives the time bench by bench. ``make`` alone (the model at
+tt) takes 2 to 3 CPU-minutes.
 
 Open items
 ----------
 
 ``signoff/pending`` lists what is not met, and CI prints it. The offset with
-mismatch is not met (0 mV decodes as +0.125 to -1.125 mV over four draws at
-tt against +-0.3 mV; two attempts recorded), the sign-off's time is over its
-budget after three attempts, and int2's linear range falls short of the plan
-at one crossed corner. The channel deck can stop with "Timestep too small" at
-a clock edge in cases outside the sign-off (channel note).
+mismatch is not met (sample 1 decodes 0 mV as -0.125 mV at tt, and sample 2
+gave +0.625 mV in the run that reached its end, against +-0.3 mV; two
+attempts recorded), the sign-off's time has not been measured with every
+long run complete, and int2's linear range falls short of the plan at one
+crossed corner. The channel deck can stop with "Timestep too small" at a
+clock edge, in the sign-off's own runs too (channel note).

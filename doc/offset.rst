@@ -30,10 +30,30 @@ previous cells, run by ``signoff sim`` before that commit, gave 0.00 and
 leaks named below, and sample 2 moved by +0.25 mV. The row is still not
 met.
 
+Loop filter at 12 pF
+--------------------
+
+C1 went from 6 to 12 pF and R_Z1 from 200 to 100 kOhm, with int2's core
+doubled (model note). That leaves the leak over gm1's transconductance, which
+sets how much of int2's offset reaches the input, as it was, and the larger
+mirror cuts int2's offset. The kit's mismatch
+draws follow the netlist, so the new cells' samples are not the earlier ones.
+In the clean-clone ``make test`` of commit 8ca55c0 (the channel deck with
+``convabsstep``) samples 1 and 2 decoded -0.125 and +0.625 mV at tt, with
+int1's common mode 6.4 and 19.8 mV above vcm1. In that of commit 265904e
+(with the 1 TOhm shunt too) sample 1 decoded -0.125 mV again, and sample 2
+stopped with "Timestep too small" at 21.144 us, 49 ns into a cycle on the
+falling clock edge (channel note), before its window ended. ``signoff sim``
+of the offset bench with the same cells but without ``convabsstep`` gave
+0.000 and +0.625 mV. ``make int2_offset`` on the doubled core (40 samples at
+tt, ``signoff sim`` at commit 265904e) gives int2's offset a sigma of
+19.4 mV, against 33.9 mV for the first cut. The row is still not met.
+
 Present cells
 -------------
 
-Runs of the offset deck with the cells of commit 8c8b44d (0.22 um steering
+Runs of the offset deck with the cells of commit 8c8b44d, before the change
+above (0.22 um steering
 switches, dac_fast at cycle 112, 28 us, reltol 1e-4 with KLU), on the
 schematic with the extracted DAC array. Samples 1 and 2 at tt are from the
 sign-off of commit 04e7b68; the other corners are ``make offset`` at commit

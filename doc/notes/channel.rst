@@ -223,7 +223,14 @@ Input limiting of the bridges
    copy stopped again at the same time. The deck now sets both
    ``convabsstep=10`` and ``rshunt=1e12``. The shunt conducts 1 pA per volt,
    against 25 nS at int2's output and nanoamperes everywhere else. Like every
-   remedy before, this one moves the stops rather than naming their cause.
+   remedy before, this one moves the stops rather than naming their cause:
+   in the clean-clone ``make test`` of commit 265904e the four channel runs
+   and both wake runs reached their end, and the offset run at tt with
+   mismatch sample 2 stopped at 21.144 us, 49 ns into a cycle on the falling
+   clock edge. With ``convabsstep`` alone that run had reached its end. A
+   case beside the sign-off, the channel at ss_hot and 60 mV (``signoff
+   sim``), ran its 37.5 us with both options (decoded 49.77 mV, 0.31 mV from
+   the model).
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every

@@ -69,19 +69,21 @@ chop        chopping loss and chopped offset, one chopper period   29 to 38
 switching   the DAC's error current and its slope against v1,      38 to 48
             every unit steered in the DWA pattern of the case's
             code into R_Z1 and C1
-int2        gm2, its offset, compression, output conductance, pole  21 to 38
-            and output limits, and the comparator's trip level
-            with the real clock
+int2        gm2, its offset, compression, output conductance,      21 to 38
+            pole and output limits, and the comparator's trip
+            level with the real clock
 noise       the chopped and unchopped densities from ``.noise``,   15 to 24
-            and gm1's static gain that referred the unchopped part
+            and gm1's static gain that referred the unchopped
+            part to the input
 ==========  =====================================================  ==========
 
 The unit currents are those of the corner's DC solve without mismatch, scaled
 by the relative errors of one draw with the kit's mismatch sections, so the
 mean unit matches the transistor channel of the same corner.
 
-Parameters of the sign-off corners, from bench ``model`` (``signoff sim`` at
-each corner, with C1 at 12 pF and int2's doubled core):
+Parameters of the sign-off corners, from bench ``model`` in the sign-off of
+one clean-clone ``make test`` at commit 265904e (C1 at 12 pF, int2's doubled
+core):
 
 ===========================  =========  =========  =========  =========
 Parameter                    tt         ss_cold    ss_hot     ff_hot
@@ -95,7 +97,7 @@ DAC switching slope (nA/mV)  -0.053     -0.058     -0.143     -0.507
 R_Z1 (kOhm)                  100        110        111        91
 C1 (pF)                      12.00      13.20      13.20      10.81
 gm2 (uS)                     1.769      1.374      1.607      2.517
-int2 output conductance (nS) 24.5       18.7       26.7       36.9
+int2 conductance (nS)        24.5       18.7       26.7       36.9
 int2 offset on v1 (mV)       -1.21      -2.91      -0.61      +1.12
 int2 current limit (nA)      2175       1167       3548       2807
 R_Z2 (kOhm)                  858        1141       937        563
@@ -127,18 +129,17 @@ with a third-order CIC by 512, skips eight output samples, and sums every
 bin from 300 Hz to 10 kHz except the tone's, each referred to the input
 through the CIC's response. Full scale is 120 mVpp on 40 mV, the largest tone
 that keeps the input within +-100 mV, and ``dr_db`` is the SNDR at -60 dBFS
-plus 60. One record takes 3 to 12 s. In the sign-off of commit 8c8b44d the
-whole bench took 211 to 307 CPU seconds a corner, 134 to 230 of them the
+plus 60. One record takes 2 to 3 s. In the sign-off of commit 265904e the whole bench
+took 124 to 141 CPU seconds a corner, 83 to 99 of them the
 characterisation.
 
 The ``channel`` bench runs the same characterisation beside its transistor
 run (since commit 0fde514; after it before) and the model from power-down on the transistor deck's timing (rst_n at
 0.5 us, pd released at 1 us, 37.5 us), and compares the two decoded inputs
 over the last 256 cycles (``dc_agree_mv``). In the sign-off of commit
-8c8b44d the model read 0.23 to 0.39 mV above the transistors at every
-corner (39.84 against 39.61 mV at tt, 45.31 against 44.92 at ss_cold, 33.36
-against 33.13 at ss_hot, 31.64 against 31.41 at ff_hot), against the row's
-1 mV.
+265904e the model read 0 to 0.31 mV above the transistors (39.84 against
+39.61 mV at tt, 45.23 against 44.92 at ss_cold, 33.36 against 33.28 at
+ss_hot, 31.56 against 31.56 at ff_hot), against the row's 1 mV.
 
 Planted fault
 -------------
@@ -147,8 +148,8 @@ Planted fault
 zero resistor two decimal places off, so R_Z2 falls to a few kOhm and the
 loop loses its stabilising zero. The characterisation reads R_Z2 from the
 cell's own instance. The sign-off plants it in a copy and reruns the
-``model`` bench at every corner; in the sign-off of commit 8c8b44d the model
-read 10.8 to 26.1 dB with the fault, and the fault was caught.
+``model`` bench at every corner; in the sign-off of commit 265904e the model
+read 11.8 to 30.8 dB with the fault, and the fault was caught.
 
 Design failures
 ---------------

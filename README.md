@@ -30,10 +30,8 @@ array is the netlist extracted from its drawn layout. The model figures are
 from the real-number model of the channel, whose parameters come from block
 runs of those cells at the same corner. All come from one whole `make test`
 on a clean clone (`signoff run` of `signoff/idac_array.toml` and
-`signoff/copdds.toml`) at commit 1ae5794, whose cells are those of commit
-8c8b44d. Its channel deck runs at ngspice's usual truncation-error tolerance,
-which moved a few transistor figures by less than a quarter of their
-margins against earlier sign-offs (channel note, Design failures). The noise figure is an estimate from
+`signoff/copdds.toml`) at commit 265904e, with C1 at 12 pF, R_Z1 at
+100 kOhm and int2's doubled core. The noise figure is an estimate from
 `.noise` integrated around the chopping frequency, because ngspice has no
 periodic noise analysis, and the model's noise is sized from it. Corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
@@ -41,22 +39,23 @@ tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C) and ff_hot
 
 | Figure | Source | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR, 20 mVpp 1 kHz on 40 mV (dB) | model | 57.98 | 56.27 | 55.03 | 58.41 | at least 55 | `model` |
-| Dynamic range (dB) | model | 74.56 | 74.88 | 74.01 | 74.72 | at least 68 (stretch) | `model` |
-| THD, 80 mVpp 1 kHz on 40 mV (%) | model | 0.031 | 0.029 | 0.021 | 0.010 | at most 1 (stretch) | `model` |
-| Decoded 40 mV, model less transistors (mV) | model and schematic | 0.235 | 0.312 | 0.156 | 0.235 | at most 1 | `channel` |
-| Decoded input for 40 mV, whole channel (mV) | schematic | 39.61 | 45.00 | 33.20 | 31.41 | 38 to 42 at tt, 30 to 50 | `channel` |
-| Wake settling after pd release (us) | schematic | 8.67 | 9.25 | 8.67 | 7.30 | at most 20 | `channel` |
-| Analog supply power in conversion (uW) | schematic | 45.9 | 32.9 | 43.3 | 69.7 | at most 48 at tt | `channel` |
-| Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | schematic | 7.2 | 7.2 | 8.4 | 7.7 | at most 9 | `noise` |
-| Power-down current (uA), mean from 3 to 6 us after the supplies ramp from zero, before the leakage has settled; the settled current is higher at ff_hot | schematic | 0.013 | 0.005 | 0.035 | 0.24 | at most 1 | `powerdown` |
+| SNDR, 20 mVpp 1 kHz on 40 mV (dB) | model | 58.64 | 57.94 | 56.21 | 58.78 | at least 55 | `model` |
+| Dynamic range (dB) | model | 74.51 | 74.75 | 73.86 | 74.59 | at least 68 (stretch) | `model` |
+| THD, 80 mVpp 1 kHz on 40 mV (%) | model | 0.030 | 0.030 | 0.019 | 0.009 | at most 1 (stretch) | `model` |
+| int2's output conductance (nS) | model's block run | 24.5 | 18.7 | 26.7 | 36.9 | at most 50 (project) | `model` |
+| Decoded 40 mV, model less transistors (mV) | model and schematic | 0.235 | 0.312 | 0.078 | 0.000 | at most 1 | `channel` |
+| Decoded input for 40 mV, whole channel (mV) | schematic | 39.61 | 44.92 | 33.28 | 31.56 | 38 to 42 at tt, 30 to 50 | `channel` |
+| Wake settling after pd release (us) | schematic | 8.47 | 9.35 | 8.57 | 7.30 | at most 20 | `channel` |
+| Analog supply power in conversion (uW) | schematic | 46.7 | 33.5 | 44.0 | 70.8 | at most 48 at tt | `channel` |
+| Input-referred noise, 300 Hz to 10 kHz (uVrms, estimate) | schematic | 7.3 | 7.3 | 8.5 | 7.7 | at most 9 | `noise` |
+| Power-down current (uA), mean from 3 to 6 us after the supplies ramp from zero, before the leakage has settled; the settled current is higher at ff_hot | schematic | 0.013 | 0.006 | 0.035 | 0.24 | at most 1 | `powerdown` |
 | Bias start-up after pd release (us) | schematic | 1.8 | 1.4 | 1.6 | 1.6 | at most 5 | `bias_start` |
 | Bias start-up after a 50 us supply ramp (us) | schematic | 0 | 0 | 0 | 0 | at most 5 | `bias_start` |
 | Follower loop phase margin (deg) | schematic | 72 | 70 | 74 | 76 | at least 60 | `gm1_loops` |
-| Common-mode loop phase margin (deg) | schematic | 98 | 100 | 99 | 97 | at least 60 | `gm1_loops` |
-| Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.31, 111.25 | | | at most 20; 98.9 to 120.9 | `wake` |
-| Wake into -100 mV: settling (us), decoded (mV) | schematic | | | | 9.35, -77.81 | at most 20; -92.2 to -75.4 | `wake` |
-| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | schematic | +0.125, -0.625 | | | | -0.3 to 0.3 | `offset` |
+| Common-mode loop phase margin (deg) | schematic | 98 | 98 | 99 | 97 | at least 60 | `gm1_loops` |
+| Wake into +100 mV: settling (us), decoded (mV) | schematic | | 11.70, 110.31 | | | at most 20; 98.9 to 120.9 | `wake` |
+| Wake into -100 mV: settling (us), decoded (mV) | schematic | | | | 9.45, -77.50 | at most 20; -92.2 to -75.4 | `wake` |
+| Decoded input for 0 mV with mismatch, samples 1 and 2 (mV), **not met** | schematic | -0.125, stopped | | | | -0.3 to 0.3 | `offset` |
 | Failed checks of the logic bench around the model; unknown outputs after reset | logic, model | 0; 0 | | | | 0; 0 | `logic` |
 | Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | routed logic | 8.39; 0.109 | | | | at least 0 | `flow` |
 | Detailed-route violations of the logic | routed logic | 0 | | | | 0 | `flow` |
@@ -67,20 +66,21 @@ their mean, is 0.37 % as the mean of ten fixed-seed samples of `dac_units`
 77.9 um and clean in DRC and LVS. The model's offset before and after
 capture is in the datasheet.
 
-The SNDR at ss_hot meets its row by 0.03 dB. Two leaks across the first
-integrator, gm1's output conductance and the charge that the DAC's steering
-edges move with int1's voltage, set it; the steering switches were narrowed
-to 0.22 um to cut the second (model note in `doc/notes/model.rst`).
+The SNDR at ss_hot meets its row by 1.2 dB. gm1's output conductance puts
+1.4 to 2.1 uS across the first integrator. C1 is 12 pF and R_Z1 100 kOhm,
+with int2's transconductance doubled to keep the loop, so that this leak
+costs half as much in band as it would with 6 pF. The model carries int2's
+own output conductance, which bench `model` prints and the project's row
+`int2_go` holds (model note in `doc/notes/model.rst`).
 
-The offset row is not met. Its second mismatch sample decodes 0 mV as
--0.625 mV at tt, and further draws gave -1.125 to +0.25 mV; most read below
-zero. The offset record in `doc/offset.rst` gives where the error comes
-from: int2's input offset (a sigma of 34 mV at tt, most of it from its
-mirror), held on int1 by the loop, turned into input offset by the same two
-leaks at about 0.03 to 0.04 mV per mV. Two fixes were tried and not kept;
-the second, int2's mirror at four times its area, halved int2's offset, but
-its second sample stopped with "Timestep too small" in the channel deck, and
-altered copies of that run decoded -0.375 to -0.500 mV.
+The offset row is not met. Mismatch sample 1 decodes 0 mV as -0.125 mV at
+tt. The run of sample 2 stopped with "Timestep too small" at 21.1 of its
+28 us, so it gave no figure; the same cells with the channel deck's
+`convabsstep` alone (clean-clone `make test` of commit 8ca55c0) decoded it
+as +0.625 mV. The offset record in `doc/offset.rst` gives where the error
+comes from: int2's input offset, held on int1 by the loop, turned into
+input offset by the leak across int1 at about 0.03 mV per mV. Two fixes
+were tried and not kept.
 
 ![Model output spectrum at tt](doc/plots/model_spectrum_tt.png)
 
@@ -120,12 +120,13 @@ make sweep    # more inputs and more mismatch samples at typical
 make plots    # the datasheet's plots from the runs of the last sign-off
 ```
 
-`make` takes 4 to 5 CPU-minutes, 2 to 4 of them the block runs. One
-whole-channel run with its block runs and model takes 27 to 37 CPU-minutes on
+`make` takes 2 to 3 CPU-minutes, most of them the block runs. One
+whole-channel run with its block runs and model takes 20 to 23 CPU-minutes on
 the machine of this landing.
-`make test` took 47 minutes on 8 cores and 238 CPU-minutes, against the 40
+`make test` took 29 minutes on 8 cores and 172 CPU-minutes, against the 40
 minutes and 210 CPU-minutes that the project allows itself and the 30
-minutes that CI aims at (CPU time of the sign-off, in `doc/`). The crossed-corner and
+minutes that CI aims at, but one of its long runs stopped early (CPU time of
+the sign-off, in `doc/`). The crossed-corner and
 sweep targets are not part of CI; their results are recorded in
 `doc/crossed_corners.rst`. `make study` runs the loop study alone.
 
