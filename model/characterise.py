@@ -477,9 +477,9 @@ def characterise(run, vin, seeded, temp, cpu):
                      "with v1 at int2_v1_zero_v, slope of the output current",
         "rz2_ohm": "model/char/dc.sp, r_dc of xint2.xrz at the op point",
         "c2_f": "model/char/dc.sp, capacitance of xint2.xcint at the op point",
-        "int2_tau_s": "model/char/int2.sp, tran: 20 mV step of v1 through 50 kOhm a side (the halves of R_Z1) with the "
-                      "comparator as load, area of the shortfall from the ideal jump and ramp "
-                      "over the jump",
+        "int2_tau_s": "model/char/int2.sp, tran: 20 mV step of v1 through 50 kOhm a side (the "
+                      "halves of R_Z1) with the comparator as load, area of the shortfall from "
+                      "the ideal jump and ramp over the jump",
         "int2_vlo_v": "model/char/int2.sp, dc sweep of the held output at v1 = -100 mV, where the "
                       "sunk current falls 10 % below its value at vref",
         "int2_vhi_v": "model/char/int2.sp, dc sweep of the held output at v1 = +100 mV, where the "
@@ -521,9 +521,9 @@ def characterise(run, vin, seeded, temp, cpu):
            f"at v1 = 0, slope {switch_slope * 1e9:+.3f} nA/V, fit residual "
            f"{np.std(residual) * 1e9:.2f} nA rms over v1 {v1_used.min() * 1e3:+.1f} to "
            f"{v1_used.max() * 1e3:+.1f} mV")
-    report(f"int2: gm {int2_gm * 1e6:.4f} uS, output conductance {int2_go * 1e9:.2f} nS, v1 zero {v1_zero * 1e3:+.3f} mV, imax "
-           f"{int2_imax * 1e9:.1f} nA, tau {tau * 1e9:.1f} ns, limits {v_lo * 1e3:+.0f} and "
-           f"{v_hi * 1e3:+.0f} mV; comparator trip {trip * 1e3:+.3f} mV")
+    report(f"int2: gm {int2_gm * 1e6:.4f} uS, output conductance {int2_go * 1e9:.2f} nS, "
+           f"v1 zero {v1_zero * 1e3:+.3f} mV, imax {int2_imax * 1e9:.1f} nA, tau {tau * 1e9:.1f} ns, "
+           f"limits {v_lo * 1e3:+.0f} and {v_hi * 1e3:+.0f} mV; comparator trip {trip * 1e3:+.3f} mV")
     report(f"noise: chopped {chopped * 1e9:.2f} nV/rtHz, unchopped {white * 1e9:.2f} nV/rtHz "
            f"with corner {corner:.0f} Hz, referred through {noise_gain * 1e6:.2f} uS")
     for label, decoded in predictions:
@@ -548,8 +548,8 @@ def units_nominal(dc):
 
 ORDER = ["corner", "temp_c", "gm1_vid", "gm1_i", "gm1_chop_loss", "gm1_offset_a", "gm1_leak_s",
          "dac_unit", "dac_switch_error_a", "dac_switch_slope_s", "rz1_ohm", "c1_f", "int2_gm_s",
-         "int2_v1_zero_v", "int2_imax_a", "int2_go_s", "rz2_ohm", "c2_f", "int2_tau_s", "int2_vlo_v",
-         "int2_vhi_v", "comp_trip_v", "comp_noise_vrms", "noise_chopped_v_rthz",
+         "int2_v1_zero_v", "int2_imax_a", "int2_go_s", "rz2_ohm", "c2_f", "int2_tau_s",
+         "int2_vlo_v", "int2_vhi_v", "comp_trip_v", "comp_noise_vrms", "noise_chopped_v_rthz",
          "noise_unchopped_v_rthz", "noise_flicker_corner_hz", "noise_gain_s"]
 COUNTS = {"gm1_vid": 45, "gm1_i": 45, "dac_unit": 31}
 

@@ -28,9 +28,10 @@ module idac (
   // draw the unchopped noise, referred to a DAC current
   // The noise is an estimate sized from the noise bench's .noise run, because the kit's
   // devices make no noise in a transient run. It goes back to a current through the static
-  // gain that referred it to the input there, not the chopped one. Each section is a first-order low-pass of
-  // white noise with the same variance, density^2 * corner * ln 10, which sums to the
-  // density^2 * corner / f of the flicker part within 6 % between the end sections.
+  // gain that referred it to the input there, not the chopped one. Each section is a
+  // first-order low-pass of white noise with the same variance, density^2 * corner * ln 10,
+  // which sums to the density^2 * corner / f of the flicker part within 6 % between the end
+  // sections.
   always @(posedge clk) begin
     real spread, step_s, sum;
     if (!started) begin
