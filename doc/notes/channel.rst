@@ -227,10 +227,11 @@ Input limiting of the bridges
    in the clean-clone ``make test`` of commit 265904e the four channel runs
    and both wake runs reached their end, and the offset run at tt with
    mismatch sample 2 stopped at 21.144 us, 49 ns into a cycle on the falling
-   clock edge. With ``convabsstep`` alone that run had reached its end. A
-   case beside the sign-off, the channel at ss_hot and 60 mV (``signoff
-   sim``), ran its 37.5 us with both options (decoded 49.77 mV, 0.31 mV from
-   the model).
+   clock edge. With ``convabsstep`` alone that run had reached its end. Two
+   cases beside the sign-off (``signoff sim`` with both options) ran their
+   37.5 us: the channel at ss_hot and 60 mV (decoded 49.77 mV, 0.31 mV from
+   the model, settled in 8.96 us) and at tt and -40 mV (decoded -40.08 mV,
+   0.16 mV from the model, settled in 7.69 us).
 
 Operating point at ss_cold
    With mismatch sample 1 at ss_cold the operating point failed in every
