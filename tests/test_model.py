@@ -63,6 +63,12 @@ def run(binary, tmp_path, cycles, vin_dc, **options):
     return summary, run_model.read_codes(stream)
 
 
+def record_sndr(binary, params, stream, noise=True):
+    """SNDR of a full 20 mVpp record on 0 mV, through the CIC script."""
+    run_model.run_record(binary, params, stream, RECORD_CYCLES, 0.0, 0.020, TONE_HZ, noise=noise)
+    return spectrum.analyse(spectrum.decimate(spectrum.read_stream(stream)), TONE_HZ, 8)["sndr_db"]
+
+
 def welch(values, rate, points):
     """One-sided density (unit^2/Hz), Hann window, half overlap."""
     window = np.hanning(points)
@@ -105,11 +111,7 @@ def test_noise_off_gives_a_much_higher_sndr(binary, tmp_path):
     # loop's own quantisation and its odd harmonics (about 2.5 uVrms against 8 with noise)
     sndr = {}
     for noise in (True, False):
-        stream = tmp_path / f"noise_{noise}.txt"
-        run_model.run_record(binary, PARAMS, stream, RECORD_CYCLES, 0.0, 0.020, TONE_HZ,
-                             noise=noise)
-        decimated = spectrum.decimate(spectrum.read_stream(stream))
-        sndr[noise] = spectrum.analyse(decimated, TONE_HZ, 8)["sndr_db"]
+        sndr[noise] = record_sndr(binary, PARAMS, tmp_path / f"noise_{noise}.txt", noise)
     print(f"SNDR with noise {sndr[True]:.1f} dB, without {sndr[False]:.1f} dB")
     assert sndr[True] > 50
     assert sndr[False] > sndr[True] + 8
@@ -175,11 +177,7 @@ def test_int2_output_conductance_costs_in_band_gain(binary, tmp_path):
     for name, conductance in (("none", "0"), ("leaky", "92e-09")):
         params = write_params(tmp_path / f"go_{name}.txt", int2_go_s=conductance,
                               gm1_leak_s="0", dac_switch_slope_s="0")
-        stream = tmp_path / f"go_{name}_stream.txt"
-        run_model.run_record(binary, params, stream, RECORD_CYCLES, 0.0, 0.020, TONE_HZ,
-                             noise=False)
-        decimated = spectrum.decimate(spectrum.read_stream(stream))
-        sndr[name] = spectrum.analyse(decimated, TONE_HZ, 8)["sndr_db"]
+        sndr[name] = record_sndr(binary, params, tmp_path / f"go_{name}_stream.txt", noise=False)
     print(f"noiseless SNDR without int2 conductance {sndr['none']:.1f} dB, "
           f"with gm2/10 {sndr['leaky']:.1f} dB")
     assert sndr["leaky"] < sndr["none"] - 3
